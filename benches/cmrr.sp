@@ -1,0 +1,53 @@
+LESTA common-mode rejection
+
+.include ../circuits/lesta.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+
+* output common-mode reference
+vocm vocm_source 0 {vocm}
+rocm vocm_source vocm 1k
+
+* input sources, set per run
+vinp inp_source 0 dc {vcm_in} ac 0
+vinn inn_source 0 dc {vcm_in} ac 0
+rsp inp_source inp 10
+rsn inn_source inn 10
+
+xdut inp inn outp outn vocm ibias vdd 0 lesta
+
+* channel filter load
+cloadp outp 0 2p
+cloadn outn 0 2p
+rload outp outn 20k
+
+.control
+set num_threads=1
+save outp outn
+
+* drive differentially, 1 V across the sources
+* Both runs stay in one session so that they share one mismatch draw.
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter @vinn[acphase] = 180
+ac lin 3 0.9meg 1.1meg
+let diff_gain = mag(v(outp) - v(outn))
+meas ac gain_dm find diff_gain at=1meg
+
+* drive the common mode, 1 V on both sources
+alter @vinp[acmag] = 1
+alter @vinn[acmag] = 1
+alter @vinn[acphase] = 0
+ac lin 3 0.9meg 1.1meg
+let cross_gain = mag(v(outp) - v(outn))
+meas ac gain_cm find cross_gain at=1meg
+
+* compare the two gains
+let cmrr_db = 20 * log10(ac1.gain_dm / gain_cm)
+print cmrr_db
+.endc
+
+.end

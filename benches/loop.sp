@@ -1,0 +1,114 @@
+LESTA loop gain, differential and common mode
+
+.include ../circuits/lesta.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+
+* output common-mode reference
+vocm vocm_source 0 {vocm}
+rocm vocm_source vocm 1k
+
+* quiet inputs
+vinp inp_source 0 {vcm_in}
+vinn inn_source 0 {vcm_in}
+rsp inp_source inp 10
+rsn inn_source inn 10
+
+* core and feedback wired apart
+* The core's outputs drive outp and outn only through the probes, and its sense
+* pins sit on the far side of them, so both loops break at the same place.
+xcore xp xn drivep driven outp outn vocm ibias vdd 0 lesta_core
+xfb inp inn xp xn outp outn 0 lesta_fb
+
+* loop probes
+vprobep drivep outp dc 0 ac 0
+vproben driven outn dc 0 ac 0
+iprobep 0 outp dc 0 ac 0
+iproben 0 outn dc 0 ac 0
+
+* channel filter load
+cloadp outp 0 2p
+cloadn outn 0 2p
+rload outp outn 20k
+
+.control
+set num_threads=1
+save drivep driven outp outn vprobep#branch vproben#branch
+
+* differential loop, voltage injection
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+alter @vproben[acphase] = 180
+ac dec 40 10 10g
+let tv_dm = -(v(drivep) - v(driven)) / (v(outp) - v(outn))
+
+* differential loop, current injection
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+alter @iproben[acphase] = 180
+ac dec 40 10 10g
+let probe = i(vprobep) - i(vproben)
+let ti_dm = -probe / (2 + probe)
+
+* common-mode loop, current injection
+alter @iproben[acphase] = 0
+ac dec 40 10 10g
+let probe = i(vprobep) + i(vproben)
+let ti_cm = -probe / (2 + probe)
+
+* common-mode loop, voltage injection
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+alter @vproben[acphase] = 0
+ac dec 40 10 10g
+let tv_cm = -(v(drivep) + v(driven)) / (v(outp) + v(outn))
+
+* combine the two injections
+* Middlebrook's formula ("Measurement of loop gain in feedback systems") takes both
+* runs, so the loading on either side of the probe drops out.
+let tv_dm = ac1.tv_dm
+let ti_dm = ac2.ti_dm
+let ti_cm = ac3.ti_cm
+let loop_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
+let loop_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
+let mag_dm = db(loop_dm)
+let mag_cm = db(loop_cm)
+let phase_dm = 180 / pi * cph(loop_dm)
+let phase_cm = 180 / pi * cph(loop_cm)
+
+* find the crossovers
+meas ac fc_dm when mag_dm=0 fall=1
+meas ac fc_cm when mag_cm=0 fall=1
+meas ac phase_fc_dm find phase_dm at=fc_dm
+meas ac phase_fc_cm find phase_cm at=fc_cm
+let fc_dm_mhz = fc_dm / 1e6
+let fc_cm_mhz = fc_cm / 1e6
+print fc_dm_mhz fc_cm_mhz
+
+* report margins of negative loops only
+* A loop whose gain is not near 0 degrees at the lowest frequency is positive
+* feedback or wired wrong, and its phase at crossover means nothing.
+if abs(phase_dm[0]) < 45
+  let pm_dm_deg = 180 + phase_fc_dm
+  print pm_dm_deg
+else
+  echo "differential loop gain is not positive at low frequency"
+  echo "pm_dm_deg = failed"
+end
+if abs(phase_cm[0]) < 45
+  let pm_cm_deg = 180 + phase_fc_cm
+  print pm_cm_deg
+else
+  echo "common-mode loop gain is not positive at low frequency"
+  echo "pm_cm_deg = failed"
+end
+.endc
+
+.end

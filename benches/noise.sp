@@ -1,0 +1,70 @@
+LESTA input-referred noise
+
+.include ../circuits/lesta.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+
+* output common-mode reference
+vocm vocm_source 0 {vocm}
+rocm vocm_source vocm 1k
+
+* differential source
+* One source drives both sides in antiphase through ideal halves, so that
+* .noise refers the output noise to the differential EMF.
+vdiff diff 0 dc 0 ac 1
+vcm cm 0 {vcm_in}
+einp inp_source cm diff 0 0.5
+einn inn_source cm diff 0 -0.5
+
+* source impedance, noiseless so that the figure is LESTA's own
+rsp inp_source inp 10 noisy=0
+rsn inn_source inn 10 noisy=0
+
+xdut inp inn outp outn vocm ibias vdd 0 lesta
+
+* channel filter load
+cloadp outp 0 2p
+cloadn outn 0 2p
+rload outp outn 20k
+
+.control
+set num_threads=1
+
+* sweep the input-referred density
+* 20 points a decade from 1 kHz puts a point exactly on 1 MHz.
+noise v(outp,outn) vdiff dec 20 1k 3meg
+setplot noise1
+let points = length(frequency)
+let floor = inoise_spectrum[points - 1]
+let vn_in_1mhz = 0
+let corner_hz = 0
+let k = 0
+while k < points
+  if abs(frequency[k] / 1e6 - 1) < 1e-6
+    let vn_in_1mhz = inoise_spectrum[k] * 1e9
+  end
+  if inoise_spectrum[k] > sqrt(2) * floor
+    let corner_hz = frequency[k]
+  end
+  let k = k + 1
+end
+
+* report the density at 1 MHz
+if vn_in_1mhz > 0
+  print vn_in_1mhz
+else
+  echo "no sweep point at 1 MHz"
+  echo "vn_in_1mhz = failed"
+end
+
+* report the flicker corner
+* The density at 3 MHz stands for the white floor, and the corner is the last point of
+* the sweep where the density is sqrt(2) above it, so flicker and white power meet there.
+let flicker_corner_khz = corner_hz / 1e3
+print flicker_corner_khz
+.endc
+
+.end

@@ -1,0 +1,40 @@
+LESTA start-up from zero supply
+
+.include ../circuits/lesta.spice
+
+* supply and bias ramps
+* vdd and the bias current rise together from zero over 5 us.
+vdd vdd 0 pwl(0 0 5u {vdd})
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias pwl(0 0 5u 10u)
+
+* output common-mode reference
+vocm vocm_source 0 {vocm}
+rocm vocm_source vocm 1k
+
+* quiet inputs
+vinp inp_source 0 {vcm_in}
+vinn inn_source 0 {vcm_in}
+rsp inp_source inp 10
+rsn inn_source inn 10
+
+xdut inp inn outp outn vocm ibias vdd 0 lesta
+
+* channel filter load
+cloadp outp 0 2p
+cloadn outn 0 2p
+rload outp outn 20k
+
+.control
+set num_threads=1
+save vocm_source outp outn
+
+* power up and read the output common mode at 20 us
+tran 10n 20u 0 10n
+let error = abs((v(outp) + v(outn)) / 2 - v(vocm_source))
+meas tran error_v find error at=20u
+let vocm_err_mv = error_v * 1e3
+print vocm_err_mv
+.endc
+
+.end

@@ -1,0 +1,51 @@
+LESTA tone gain in a transient
+
+.include ../circuits/lesta.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+
+* output common-mode reference
+vocm vocm_source 0 {vocm}
+rocm vocm_source vocm 1k
+
+* 40 mVpp differential tone at 100 kHz
+vinp inp_source 0 sin({vcm_in} 10m 100k)
+vinn inn_source 0 sin({vcm_in} -10m 100k)
+rsp inp_source inp 10
+rsn inn_source inn 10
+
+xdut inp inn outp outn vocm ibias vdd 0 lesta
+
+* channel filter load
+cloadp outp 0 2p
+cloadn outn 0 2p
+rload outp outn 20k
+
+.control
+set num_threads=1
+save inp_source inn_source outp outn
+
+* run one period to settle and two to measure
+tran 20n 30u 0 20n
+
+* take the fundamental over the last two periods
+* Both amplitudes come from the same Fourier integral, so its error cancels in the ratio.
+let omega = 2 * pi * 100k
+let source = v(inp_source) - v(inn_source)
+let output = v(outp) - v(outn)
+let source_sin = source * sin(omega * time)
+let source_cos = source * cos(omega * time)
+let output_sin = output * sin(omega * time)
+let output_cos = output * cos(omega * time)
+meas tran source_s integ source_sin from=10u to=30u
+meas tran source_c integ source_cos from=10u to=30u
+meas tran output_s integ output_sin from=10u to=30u
+meas tran output_c integ output_cos from=10u to=30u
+let gain_db = 10 * log10((output_s^2 + output_c^2) / (source_s^2 + source_c^2))
+print gain_db
+.endc
+
+.end
