@@ -22,20 +22,23 @@ xmt6b s2 vbc vss vss sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=1 ad=4.495 as=4.495 p
 xm11 c1 sense s1 vss sky130_fd_pr__nfet_01v8_lvt l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm12 c2 vocm s2 vss sky130_fd_pr__nfet_01v8_lvt l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* degeneration, 8.5 kohm
-* Sets the pair's Gm near 0.1 mS and the CM crossover near 12 MHz; no DC flows at balance.
-xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=1 l=24.7
+* degeneration, 10 kohm
+* Lowers the pair's Gm, so the CM loop crosses at 5 to 11 MHz, below the poles on c2 and vcmfb.
+* No DC flows in it at balance.
+xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=1 l=29.3
 
 * PMOS diodes
-* lvt, so the pair drains stay 0.5 V above the tails at ss_cold
-xm13 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm14 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* lvt, so the pair drains stay 0.23 V above the tails at ss_cold. L = 2 keeps the copies below
+* close to the diode although their Vsd moves 0.5 V against its own over the corners, and 5 um
+* keeps the pole on c2 well above the CM crossover.
+xm13 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm14 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * 1:3 copy of the vocm side into the vcmfb diode
 * The vocm-side current falls as the output common mode rises, which makes the loop negative.
-xm15a vcmfb c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm15b vcmfb c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm15c vcmfb c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm15a vcmfb c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm15b vcmfb c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm15c vcmfb c2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vcmfb diode, six units (84 uA)
 * The controlled loads copy it at 1:2, 42 uA at balance. Its 0.6 mS keeps the vcmfb pole near

@@ -23,9 +23,10 @@ xm10b outn vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=143 nf=14 ad=20.74 as=23.71
 xm10c outn vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=143 nf=14 ad=20.74 as=23.71 pd=146.9 ps=167.8
 xm10d outn vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=143 nf=14 ad=20.74 as=23.71 pd=146.9 ps=167.8
 
-* Miller compensation, 1.9 pF for GBW near 150 MHz
-xcc1 outp zp sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7
-xcc2 outn zn sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7
+* Miller compensation, 1.6 pF
+* GBW near 160 MHz at tt and 130 MHz at ss_hot, so the bandwidth stays above 14 MHz
+xcc1 outp zp sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
+xcc2 outn zn sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
 
 * nulling resistors, 430 ohm
 * between 1/gm2 and 2/gm2 at every corner, so the zero stays in the left half-plane

@@ -51,9 +51,10 @@ Findings on the plan
      - A tail at Vsd 0.2 V mirrored from a diode near 1 V loses 7 to 10 uA at ss_cold, which the
        CM loop turns into 29 to 42 mV of output common-mode error.
      - serious
-     - A 1:10 replica of stage 1 in the bias block. Its two branches, each with its own tail,
-       set the fixed loads and the CMFB tails, so the currents that meet at the stage-1 nodes
-       all follow the tail. Every copy is a repeated unit instance.
+     - A replica of stage 1 in the bias block. Its two branches, each with its own tail (one
+       whole tail unit toward the load diode), set the fixed loads and the CMFB tails, so the
+       currents that meet at the stage-1 nodes all follow the tail. Every copy is a repeated
+       unit instance.
      - Row startup at every corner.
    * - R6
      - The sense resistors inside the core leave no place for the loop bench to break the CM
@@ -77,7 +78,7 @@ Findings on the plan
    * - M2
      - The CMFB NMOS pair leaves 25 to 35 mV of tail margin at ss_cold.
      - minor
-     - nfet_01v8_lvt CMFB pair. Its split tails, long units at 0.9 uA/um, sit at 0.20 V at
+     - nfet_01v8_lvt CMFB pair. Its split tails, long units at 0.9 uA/um, sit at 0.19 V at
        ss_cold.
      - Row startup at ss_cold.
    * - M3
@@ -90,15 +91,16 @@ Findings on the plan
    * - M4
      - At a phase margin near 80 degrees the -3 dB point is 1.2 fc, not 1.4 fc.
      - minor
-     - Cc of 1.9 pF against gm1 of 1.6 mS at ss_hot. The loop bench finds the differential
-       crossover at 10.1 MHz there, and the bandwidth is 11.8 MHz.
+     - Cc of 1.6 pF against gm1 of 1.6 mS at ss_hot. The bandwidth is 14.5 MHz there. With the
+       planned 1.9 pF it was 11.8 MHz (doc/failures.rst).
      - Row bandwidth at ss_hot.
    * - C1
      - The CMFB pair cannot give a 12 MHz CM crossover within its headroom. Undegenerated, with
        about 0.1 V of overdrive, it crosses near 26 MHz and leaves about 40 degrees.
      - serious
-     - Split CMFB tails with an 8.5 kohm res_high_po between the pair's sources. A run with the
-       sources joined crossed at 13 to 23 MHz with 33 to 45 degrees at the five corners.
+     - Split CMFB tails with a 10 kohm res_high_po between the pair's sources. A run with the
+       sources joined (and the earlier 1.9 pF Cc) crossed at 13 to 23 MHz with 33 to 45 degrees
+       at the five corners.
      - Rows pm_cm and cm_crossover at every corner.
 
 Findings on the degenerated CMFB pair
@@ -125,29 +127,33 @@ and scratch runs at the fs 85 C and sf -40 C crossings (1.62 V).
      - serious
      - Not in the built circuit. The split tails copy their own diode (vbc) at 0.9 uA/um, fed by a
        replica branch, and the diode is 7% narrower to make up for their lower Vds. The static
-       error is -7 to +12 mV at the locked corners, +2 mV at fs 85 C and 0 mV at sf -40 C.
+       error is 3.3 to 8.3 mV at the locked corners. Operating points at the crossings give
+       -16.5 mV at fs 85 C and +7.5 mV at sf -40 C, inside the row but above the 10 mV budget at
+       fs 85 C.
      - Row startup at every corner.
    * - V2
      - The Gm estimate leaves out the pair's body effect and the tails' output conductance, so the
        CM loop crosses at 8 to 10 MHz rather than 12.7 MHz.
      - minor
-     - Accepted. The loop bench gives a CM crossover of 5.6 to 10.3 MHz and 55.6 to 67.2 degrees
-       with Rdeg = 8.5 kohm. A lower Rdeg would cut the static error but was not taken, because
-       ff_hot has only 5.6 degrees to spare.
+     - Accepted. With Rdeg = 10 kohm and Cc = 1.6 pF the loop bench gives a CM crossover of 5.2
+       to 10.8 MHz and 62.5 to 72.3 degrees. A lower Rdeg would cut the static error over
+       mismatch, and is the first step to try once the c2 and vcmfb poles move up.
      - Rows pm_cm and cm_crossover.
    * - V3
      - Every ratio mismatch in the chain from the tail to the controlled loads is referred to the
        output common mode through 1/gmloop, about 10 kohm. Over 15 seeds at tt the reviewer found
        a sigma of 10.5 mV.
      - minor
-     - Open. Thirty fixed-seed samples of the startup bench at tt give a sigma of 15 mV and a worst
-       sample of 68 mV. The largest terms are the 20 um replica tails and the pfet_01v8_lvt CMFB
-       mirror (AVt 10.9 mV um). Listed in signoff/pending (cm_mismatch).
-     - The startup bench with 30 samples at tt, run outside CI.
+     - Partly mended, still open. The first cut gave a sigma of 15 mV and a worst sample of 68 mV
+       over 30 samples at tt, most of it from a 20 um replica tail. With a whole tail unit as the
+       load branch's replica the sigma is 9.3 to 10.9 mV at the five corners and the worst
+       sample 38 mV at tt. The remaining terms are each near 0.5 uA, so the CM loop's DC gain
+       must rise.
+     - Row startup_mismatch (pending).
    * - V4
      - With pfet_01v8 CMFB diodes the pair's drains sit at 0.25 V at ss_cold and the pair is in
        triode.
      - minor
-     - pfet_01v8_lvt diodes and mirror. The pair's drains sit at 0.56 V at ss_cold, 0.36 V above
+     - pfet_01v8_lvt diodes and mirror. The pair's drains sit at 0.42 V at ss_cold, 0.23 V above
        the tails.
      - Row pm_cm at ss_cold.

@@ -36,25 +36,27 @@ each corner. Every figure comes from the schematic, because the core is not draw
 | noise, input-referred at 1 MHz | ≤ 18 nV/√Hz | 10.77 | ss_hot | met |
 | noise_stretch | ≤ 10 nV/√Hz | 10.77 | ss_hot | missed (stretch, gates nothing) |
 | gain at 100 kHz | 19.5 to 20.5 dB | 19.65 | ff_hot | met |
-| bandwidth, −3 dB | ≥ 10 MHz | 11.79 | ss_hot | met |
-| pm_dm, differential loop | ≥ 55° | 82.2 | ff_cold | met |
-| pm_cm, common-mode loop | ≥ 50° | 55.6 | ff_hot | met |
+| bandwidth, −3 dB | ≥ 10 MHz | 14.52 | ss_hot | met |
+| pm_dm, differential loop | ≥ 55° | 80.2 | ff_cold | met |
+| pm_cm, common-mode loop | ≥ 50° | 62.5 | ff_hot | met |
 | hd3 at 400 mVpp and 1 MHz | ≤ −60 dBc | −97.5 | ff_hot | met |
-| cmrr at 1 MHz | ≥ 50 dB | 57.1 | ff_hot, sample 28 | met |
-| idd at tt | ≤ 2 mA | 1.263 | tt | met |
+| cmrr at 1 MHz | ≥ 50 dB | 57.7 | ff_hot, sample 2 | met |
+| idd at tt | ≤ 2 mA | 1.333 | tt | met |
 | function_tt, transient tone gain | 19.5 to 20.5 dB | 19.80 | tt | met |
 | function, transient tone gain | 19.5 to 20.5 dB | 19.65 | ff_hot | met |
-| startup, output common-mode error | ≤ 20 mV | 12.2 | ff_hot | met |
+| startup, output common-mode error | ≤ 20 mV | 8.3 | ff_hot | met |
 | model_noise, model against transistors | ≤ 1.5 dB | | | pending: no model yet |
-| cm_crossover (the project's own row) | ≤ 15 MHz | 10.3 | ff_cold | met |
+| cm_crossover (the project's own row) | ≤ 15 MHz | 10.8 | ff_cold | met |
+| startup_mismatch (the project's own row) | ≤ 20 mV in 30 samples | 38.4 | tt, sample 25 | missed, pending |
 
 The same run printed these extra figures, which gate nothing. The OTA's open-loop HD3 at
-400 mVpp is −85.1 dBc at ff_hot and −89.0 dBc at ss_hot. The flicker corner of the input-referred
-noise is 71 to 141 kHz, highest at ff_cold. The differential loop crosses over at 10.1 to 16.2 MHz.
+400 mVpp is −83.8 dBc at ff_hot and −88.5 dBc at ss_hot. The flicker corner of the input-referred
+noise is 71 to 141 kHz, highest at ff_cold. The differential loop crosses over at 12.0 to
+19.2 MHz.
 
 signoff/pending lists what is not met or not built yet, each with its reason. It holds the model
-and its row, the drawn core, the datasheet, two planted faults, the crossing runs and the output
-common-mode error over mismatch.
+and its row, the output common-mode error over mismatch, the drawn core, the datasheet, two
+planted faults and the crossing runs.
 
 ## Usage
 
