@@ -6,7 +6,10 @@ and the plan and who worked each case by hand from the kit's model cards. A seco
 plan added one case on the common-mode loop, and the change that mends it (a degenerated CMFB
 pair) was reviewed again on its own. Each row gives the failing case, its severity, the fix as
 built and the run that covers it. The rows of the specification are named by their row names in
-signoff/lesta.limits.toml; cm_crossover is the project's own row in signoff/lesta.toml.
+signoff/lesta.limits.toml; cm_crossover and startup_mismatch are the project's own rows in
+signoff/lesta.toml. Node voltages in the fix column come from operating points of
+circuits/lesta.spice with the common fixture at the locked corners, made with scratch decks that
+are not kept. Row figures are from the run named in the README.
 
 Findings on the plan
 --------------------

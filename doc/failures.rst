@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that is in
 the circuits now. The figures come from operating-point and .ac runs of circuits/lesta.spice with
-the common fixture at the five locked corners, made with scratch decks that are not kept.
+the common fixture, and from `signoff sim` runs of the benches on scratch copies of the circuits
+at each step, all at the five locked corners. Those runs are not kept. The figures of the last
+section are from the run named in the README.
 
 Output common mode 37 mV high at tt
 -----------------------------------
