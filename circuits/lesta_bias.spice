@@ -39,8 +39,8 @@ xmp2b rtail2 vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=
 xmp4 vbc vrep rtail2 rtail2 sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * CMFB tail units, two at 14 uA and 0.9 uA/um for Vdsat near 0.15 V
-* 7% narrower than the tail units, to make up for their Vds of 0.27 V against their 0.63 V and
-* for the CMFB mirror copies, which sit 0.2 V lower than their diode at ss_cold
+* 7% narrower than the tail units, to make up for their Vds of 0.19 to 0.29 V against their
+* 0.68 to 0.75 V and for the CMFB mirror copies, which sit below their diode's Vsd at ss_cold
 xmn4a vbc vbc vss vss sky130_fd_pr__nfet_01v8 l=4 w=14.4 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
 xmn4b vbc vbc vss vss sky130_fd_pr__nfet_01v8 l=4 w=14.4 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
 

@@ -85,6 +85,16 @@ the row startup_mismatch is pending. The remaining terms (the tail against its r
 mirror and the CMFB pair) are each near 0.5 uA, so the next step must raise the CM loop's DC gain
 rather than the matching.
 
+Mismatch that scratch runs did not show
+---------------------------------------
+
+The mismatch sample above first looked fine when its deck was rerun by hand: 2.3 mV instead of
+74 mV. The hand runs lacked the kit's ngspice start-up setting (ngbehavior=hsa), without which
+the kit's mismatch terms are not drawn per device instance. signoff's own runs have it.
+
+Fix: every scratch run now starts with that setting, and every mismatch figure in these notes
+comes from signoff's runs.
+
 Budgets the first cut misses
 ----------------------------
 
