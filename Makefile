@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # blocks before the core, which places them as subcells
 LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core
 
-.PHONY: all typical test unit layout picture noise-split signoff clean
+.PHONY: all typical test unit layout picture noise-split signoff datasheet clean
 
 all: typical
 
@@ -16,7 +16,7 @@ all: typical
 typical:
 	@SIGNOFF="$(SIGNOFF)" scripts/typical.sh $(BENCHES)
 
-test: unit layout signoff
+test: unit layout signoff datasheet
 
 # draw the core and its blocks into build/layout
 layout:
@@ -50,6 +50,10 @@ signoff:
 	@echo "== noise at 1 MHz on the extracted core, nV/rtHz (stretch row: at most 10)"
 	@awk -F, '$$1 == "noise" {print $$2, $$3; n++} END {exit n ? 0 : 1}' build/signoff/lesta/spec/values.csv \
 	  || { echo "no noise figures in build/signoff/lesta/spec/values.csv"; exit 1; }
+
+# write doc/datasheet.rst and its curves from the last run of signoff/lesta.toml
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build
