@@ -169,3 +169,95 @@ outp, outn   190.6, 190.6 beside the 2 pF load
 tail         589.2        the pair's well on the tail
 vbp          709.8
 ============ ============ ============================================
+
+The model
+---------
+
+model/lesta_model.py is the amplifier in equations: the core as a two-stage Miller gain with
+its nulling-resistor zero and pole, the summing node with Ri + Rs, Rf and the core's input
+capacitance, the noise of the resistors and of the core referred to the input, and the third
+harmonic of the pair and of the output stage. model/bench.py is the command bench ``model`` of
+signoff/lesta.toml. At each corner it runs six short decks (model/decks/) on the cells that
+signoff hands it, the extracted core and the feedback schematic, and reads only their terminals:
+
+============== ================================================================================
+Deck           What it gives the model
+============== ================================================================================
+fb.sp          Ri and Rf from dividers, and each resistor's density (white and 1/f, fitted)
+closed.sp      the whole amplifier's .noise and .ac, which the model is held to, and the DC
+               levels of the summing nodes and the stage-1 nodes for the other decks
+openloop.sp    the core's open-loop gain into its load (the filter and the feedback network
+               with its summing nodes apart), fitted to a0, three poles and a zero, and the
+               input capacitance from the input current
+otanoise.sp    the core's input-referred density, with a noiseless loop of the same resistances
+               and the test source in series with the core's inputs
+tone.sp        the open-loop HD3 at 400 mVpp out, with tones at 1 MHz and 10 MHz
+pair.sp        the input pair alone (schematic, with its tail, loads and bias block), swept in
+               Vd with its drains held at the stage-1 level
+============== ================================================================================
+
+The input-referred density is 2 S(Ri) + 2 S(Rf) ((Ri + Rs)/Rf)^2 + S(core) \|(Ri + Rs) Y\|^2,
+with Y the summing node's admittance, so the loop gain drops out. The kit's res_high_po has no
+flicker term, and the fits give none. The closed-loop HD3 is the pair's (Vd/Vov)^2/32 carried
+through A/(1 + T) at 3f, plus the output stage's open-loop HD3 divided by \|1 + T(3f)\|.
+
+The signoff run of signoff/lesta.toml at 2026-12-25 16:00 UTC (``make signoff``, SIGNOFF PASS)
+gives the model within 0.009 to 0.018 dB of the extracted core's noise at 1 MHz at the five
+locked corners (the row model_noise allows 1.5 dB). The other figures, model against the
+extracted core, are in the datasheet: gain within 0.006 dB, bandwidth 0.7% to 2.3% low, phase
+margin 0.2 to 1.0 deg high, and HD3 at 1 MHz 0.3 to 1.0 dB below the transient's. Above 30 MHz
+the model's noise rises faster than the transistors' (18.5 against 12.5 nV/rtHz at 100 MHz at tt),
+because the fitted stage-2 term is a square law in f. The datasheet's band stops at 10 MHz.
+
+At every corner the output stage sets the third harmonic. At tt the core's open-loop HD3 is
+-84.3 dBc at 1 MHz and -75.5 dBc at 10 MHz, and the loop gain at 3 MHz takes it to -100.1 dBc.
+The pair sees 1.0 mV at 1 MHz and adds a term 40 dB lower.
+
+The pair's third harmonic in numbers
+------------------------------------
+
+The pair is sized from the square law, HD3 = (Vd/Vov)^2/32. pair.sp sweeps the pair alone and
+the model bench takes the HD3 of the swept transfer at each peak input Vd, by a Fourier series
+of the static curve. The same run gives:
+
+The last three columns give the simulated HD3 over the estimate with Vov = Itail/gm, in dB.
+
+======== ========= ============= ============= ============ ======= =======
+Corner   Itail, uA Itail/gm, mV  Vov from HD3  5 to 100 mV  200 mV  300 mV
+======== ========= ============= ============= ============ ======= =======
+tt       436.1     175.1         131.0         5.0 to 5.1   5.0     3.9
+ss_cold  418.6     141.5         104.6         5.2 to 5.4   4.7     2.5
+ss_hot   455.7     192.4         144.4         5.0 to 5.1   5.0     4.3
+ff_cold  411.3     149.9         113.7         4.8 to 5.0   4.8     3.0
+ff_hot   447.7     202.0         153.7         4.7 to 4.9   5.0     4.5
+======== ========= ============= ============= ============ ======= =======
+
+With Vov = Itail/gm, which is exact for the square law, the estimate is 5 dB optimistic at
+every corner. The lvt pair at 0.55 uA/um runs in moderate inversion, between the square law and
+the weak-inversion tanh, whose HD3 at the same gm/I is (Vd/Vov)^2/12, 8.5 dB above. The
+formula keeps its shape: with the overdrive that fits its HD3 at 5 mV (0.75 of Itail/gm), it
+holds within 0.25 dB up to 100 mV and 0.6 dB at 200 mV at every corner. It stops holding beyond
+about sqrt(2) Vov, where one side of a square-law pair cuts off, and misses by up to 2.8 dB at
+300 mV (ss_cold). The model uses the fitted overdrive.
+
+The second circuit fault
+------------------------
+
+tests/faults/cc_small.patch sizes both Miller capacitors for twice the kit's MIM density
+(20 by 20 um, about 0.8 pF) in the schematic and in the layout script, so LVS still matches. At
+tt the model bench on a patched scratch copy (``signoff sim signoff/lesta.toml model --corner
+tt``, 2026-12-25) moves these model figures:
+
+======================= ========= =======
+Model figure            as built  patched
+======================= ========= =======
+core gain-bandwidth     202 MHz   363 MHz
+core output pole        221 MHz   154 MHz
+loop crossover          18.0 MHz  30.2 MHz
+differential margin     71.1 deg  54.0 deg
+closed-loop bandwidth   28.2 MHz  55.8 MHz
+======================= ========= =======
+
+The loop bench gives 53.9, 54.4 and 52.7 deg at tt, ss_hot and ff_cold against 70.4, 70.8 and
+69.6 as built, so the row pm_dm of signoff/lesta_core.toml catches it at all three corners.
+The bandwidth row (at least 10 MHz) does not.

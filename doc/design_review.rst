@@ -297,3 +297,67 @@ leakage into vbl (0.8 uV at 2 MHz), overload, start-up with a late input common 
        is 18.3 mV and the rms 7.0 to 7.6 mV, about 1% of parts beyond 20 mV, as
        doc/design_notes.rst states.
      - Row startup_mismatch.
+
+Findings on the model and the second circuit fault
+--------------------------------------------------
+
+The model, its bench and the datasheet generator add no block, loop or port, so they had no
+plan review. The rows below are the faults found while they were built, by their own runs and by
+the unit tests of tests/test_model.py. Those tests take their known answers from the equations
+worked by hand. Twenty mutated copies of the model code (factors of 2, swapped arguments, signs,
+min and max) were each failed by at least one test in a scratch run that is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - The output stage's term from a DC sweep of the open-loop core gave -65 dBc at 400 mVpp at
+       tt, where a 1 MHz tone gives -84.3 dBc. Stage 2 sits in its own Miller loop above 200 kHz,
+       which a DC sweep leaves out.
+     - serious
+     - The model bench measures the open-loop HD3 with tones at 1 and 10 MHz (doc/failures.rst).
+     - Model figure model_hd3_dbc against the hd3 row at each corner (datasheet).
+   * - D2
+     - The open-loop pole fit stopped in local minima (1.5 dB at 200 MHz on the core as built,
+       2.26 dB with the Miller capacitors halved).
+     - serious
+     - Eighteen starting points, the best kept; the bench fails beyond 0.5 dB of misfit.
+     - test_open_loop_pole_fit, test_open_loop_misfit_of_an_outlier.
+   * - D3
+     - The phase margin wrapped into (-180, 180], so a loop with 252 deg of lag read as 287.8 deg
+       of margin instead of -72.2 deg.
+     - serious
+     - The phase is unwrapped from 1 kHz to the crossover.
+     - test_phase_margin_of_an_unstable_loop.
+   * - D4
+     - The pair's static HD3 accepted an amplitude beyond the shorter end of an uneven sweep and
+       extrapolated the spline (0.2 V on -0.1 to 0.3 V).
+     - minor
+     - The amplitude is checked against the shorter end.
+     - test_static_hd3_refuses_beyond_an_uneven_sweep.
+   * - D5
+     - The tone fit's drift columns were in seconds, so least squares dropped the t^2 column
+       and a bowed drift of 0.5 mV read a -80 dBc harmonic as -82.3 dBc.
+     - minor
+     - Time is counted in periods of the tone.
+     - test_tone_harmonics_with_drift.
+   * - D6
+     - The model bench let an OSError (a missing run folder) end in a traceback rather than a
+       failed bench with its reason.
+     - minor
+     - It reports every such error as "model bench failed" and exits 1.
+     - test_bench_with_missing_work_folder.
+   * - D7
+     - The planted fault cc_small (Miller capacitors of 0.8 pF) is caught by pm_dm with little
+       to spare: 53.9, 54.4 and 52.7 deg at tt, ss_hot and ff_cold against 55. It also takes
+       pm_cm to 32 to 40 deg, which lesta_core.toml has no row for.
+     - minor
+     - Accepted. The fault fails the row at all three corners of lesta_core.toml. A change that
+       adds differential margin must be checked against it, as the fault check will show.
+     - The faults check of signoff/lesta_core.toml.

@@ -223,3 +223,29 @@ schematics.
   The core's placement helper finds the new instance by name instead.
 - The bias block's schematic changed (the replica pair's gates) while its layout was drawn, and
   its first LVS failed on the two new ports. The script was redrawn for the new ports.
+
+The model's output-stage distortion from a DC sweep
+----------------------------------------------------
+
+The first model took the output stage's odd-order term from a DC sweep of the open-loop core
+into its load (a1 and a3 of the differential transfer). At tt that gave an open-loop HD3 of
+about -65 dBc at 400 mVpp, while a 1 MHz tone on the same core gives -84.3 dBc. Above the Miller
+pole (about 200 kHz) stage 2 sits inside its own loop through Cc, which the DC sweep leaves out,
+and at DC the stage-1 output resistance adds its own curvature. The closed-loop estimate would
+have been 19 dB pessimistic.
+
+Fix: the model bench drives the open-loop core with a tone at 1 MHz and at 10 MHz (model/decks/
+tone.sp) and fits the harmonics with a drift term beside them, so the output stage's term is
+measured where it is used. Between the two tones the model interpolates on log scales.
+
+Local minima in the open-loop pole fit
+--------------------------------------
+
+The fit of the open-loop gain to a0, three poles and a zero started from one guess. On the
+extracted core at tt it found the true poles when fitted to 300 MHz (0.025 dB) but stopped in
+local minima at 100 and 200 MHz (0.39 and 1.5 dB). With the Miller capacitors halved it missed
+by 2.26 dB, and the bench stopped on its own misfit limit (0.5 dB).
+
+Fix: the fit starts from eighteen guesses for the high-frequency poles and the zero, spread
+around the core's gain-bandwidth, and keeps the best. Both cores now fit within 0.02 dB at every
+range tried.

@@ -27,8 +27,10 @@ resistors close the loop with a 10:1 ratio.
 
 ## Results
 
-The table is the specification's rows as the run of `signoff run signoff/lesta.toml` on
-2026-12-25 (signoff 1.6c) left them in build/signoff/lesta/spec/table.md. lesta_core is the
+The table is the specification's rows as the run of `signoff run signoff/lesta.toml` (from
+`make signoff`) at 2026-12-25 16:00 UTC (signoff 1.6c, SIGNOFF PASS) left them in
+build/signoff/lesta/spec/table.md. The [datasheet](doc/datasheet.rst) comes from the same run,
+with the least, typical and greatest figure of every row and the model beside the transistors. lesta_core is the
 extracted layout (Magic, wiring capacitance), and lesta_fb, which the plan keeps as a schematic,
 carries its estimated wire loads. Because lesta_fb has no layout, signoff marks each row "met on
 the schematic". Each figure is the worst over the five locked corners, and CMRR
@@ -48,7 +50,7 @@ the worst of 30 mismatch samples at each corner.
 | function_tt, transient tone gain | 19.5 to 20.5 dB | 19.82 | tt | met |
 | function, transient tone gain | 19.5 to 20.5 dB | 19.75 | ff_hot | met |
 | startup, output common-mode error | ≤ 20 mV | 3.8 | ff_hot | met |
-| model_noise, model against transistors | ≤ 1.5 dB | | | pending: no model yet |
+| model_noise, model against transistors | ≤ 1.5 dB | 0.018 | ss_hot | met |
 | cm_crossover (the project's own row) | ≤ 15 MHz | 10.4 | ff_cold | met |
 | startup_mismatch (the project's own row) | ≤ 20 mV in 30 samples a corner | 18.3 | ff_cold, sample 7 | met |
 
@@ -66,9 +68,20 @@ by block are in doc/design_notes.rst. signoff/lesta_core.toml signs off the draw
 zero DRC errors, an LVS match and the differential phase margin at tt, ss_hot and ff_cold
 (SIGNOFF PASS on 2026-12-25).
 
-signoff/pending lists what is not built or not met yet, each with its reason: the Python model
-and its row model_noise, the datasheet, the planted fault that moves a model figure, and the
-stretch row's two misses at the crossings.
+signoff/pending lists what is not met yet, with its reason. It holds one row: the stretch row's
+two misses at the crossings, which gate nothing.
+
+## Model
+
+model/ holds a Python model of the amplifier (numpy and scipy): the core as a two-stage Miller
+gain with its zero and poles, the feedback network with the source, the noise of the resistors
+and the core, and the third harmonic of the square-law pair and of the output stage. Its
+parameters come from short runs of the extracted core and the feedback network at each corner,
+which the command bench `model` of signoff/lesta.toml makes through signoff. The same bench runs
+the whole amplifier's .noise and prints noise_err_db, the row model_noise. In the run above the
+model's noise at 1 MHz is within 0.018 dB of the transistors' at every locked corner, and its HD3
+at 1 MHz within 1 dB. doc/design_notes.rst describes the decks and the pair's HD3 against the
+square-law estimate.
 
 ## Usage
 
@@ -80,10 +93,11 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | runs every bench once at the typical corner on the schematic and prints its figures; a miss listed in signoff/pending is reported, any other miss or a simulation error fails |
-| `make test` | runs the unit tests, draws the core into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/ (what CI runs) |
+| `make test` | runs the unit tests, draws the core into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/, then `make datasheet` (what CI runs) |
 | `make layout` | draws lesta_core and its four blocks with Magic into build/layout |
 | `make picture` | redraws doc/lesta_core_layout.png from build/layout (KLayout's Python module) |
 | `make noise-split` | prints each block's share of the noise at 1 MHz at the five locked corners |
+| `make datasheet` | writes doc/datasheet.rst and its curves in doc/datasheet/ from the last run of signoff/lesta.toml in build/signoff/lesta |
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). A whole
@@ -121,15 +135,19 @@ and in doc/design_notes.rst.
 | circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb and the top lesta |
 | benches/ | one ngspice deck a bench, and hd3_fft.py, the FFT that the hd3 bench runs after each transient |
 | layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias and lesta_core, and draw.tcl, their few shared procedures |
-| scripts/ | typical.sh (`make`), noise_split.py and render_layout.py, which writes the layout picture |
+| model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
+| scripts/ | typical.sh (`make`), noise_split.py, render_layout.py, which writes the layout picture, and datasheet.py, which writes the datasheet |
 | signoff/ | lesta.limits.toml (locked copy of the specification's limits), lesta.toml, lesta_crossings.toml, lesta_core.toml and pending |
-| tests/ | unit tests of hd3_fft.py with their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design_notes.rst, design_review.rst, failures.rst and the layout picture |
+| tests/ | unit tests of hd3_fft.py and of the model with their inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | datasheet.rst with its curves in datasheet/ (generated), design_notes.rst, design_review.rst, failures.rst and the layout picture |
 
 Every capacitor named `cw_` is an estimated wire load, and only lesta_fb and lesta_unit, which
 stay schematics, have them. These are the only ideal elements in the circuits. Every MOSFET has
 junction areas and perimeters, and every matched copy is a repeated instance, never `m=`.
 
-Two planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy of
-the project: a feedback string cut to nine units, caught by the row function_tt, and a lower
-input-quad row linked to the wrong stage-1 trunk in the layout script, caught by LVS.
+Three planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
+of the project: a feedback string cut to nine units, caught by the row function_tt; Miller
+capacitors sized for twice the kit's MIM density in the schematic and the layout, which moves the
+model's gain-bandwidth from 202 to 363 MHz and is caught by the row pm_dm of
+signoff/lesta_core.toml; and a lower input-quad row linked to the wrong stage-1 trunk in the
+layout script, caught by LVS.
