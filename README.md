@@ -101,7 +101,7 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). A whole
-`make test` takes about 18 minutes on eight cores, most of it the mismatch samples and the crossings
+`make test` takes about 23 minutes on eight cores, most of it the mismatch samples and the crossings
 on the extracted core.
 
 ## Ports
