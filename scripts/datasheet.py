@@ -76,16 +76,14 @@ def rows():
     return found
 
 
-def spread(entries, row):
-    """Least, typical and greatest of a row's figures, and where the worst is"""
+def spread(entries):
+    """Least, typical and greatest of a row's figures"""
     if not entries:
         return None
     numbers = [value for _, value in entries]
     typical = [value for where, value in entries if where == "tt"]
-    if not typical:
-        typical = [statistics.median(value for where, value in entries if where.startswith("tt"))] \
-            if any(where.startswith("tt") for where, _ in entries) else [statistics.median(numbers)]
-    return min(numbers), typical[0], max(numbers)
+    samples = [value for where, value in entries if where.startswith("tt ")]
+    return min(numbers), typical[0] if typical else statistics.median(samples or numbers), max(numbers)
 
 
 def limit_text(row):
@@ -318,7 +316,7 @@ def write(run, run_path):
               "every row is the extracted layout.", ""]
     spec_lines = []
     for row in spec_rows:
-        found = spread(run["values"].get(row["name"], []), row)
+        found = spread(run["values"].get(row["name"], []))
         status = run["statuses"].get(row.get("about", ""), "not in the run's table")
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if found is None:

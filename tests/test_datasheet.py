@@ -15,7 +15,7 @@ ENTRIES = [("tt", 8.7), ("ss_cold", 7.6), ("ss_hot", 9.9), ("ff_cold", 7.3), ("f
 @pytest.mark.parametrize("order", [1, -1], ids=["listed", "reversed"])
 def test_spread_in_both_orders(order):
     print("case: five corners, tt in the middle")
-    assert datasheet.spread(ENTRIES[::order], {}) == (7.3, 8.7, 9.9)
+    assert datasheet.spread(ENTRIES[::order]) == (7.3, 8.7, 9.9)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["listed", "reversed"])
@@ -23,12 +23,12 @@ def test_spread_of_samples(order):
     print("case: three tt samples and two ss_cold samples")
     entries = [("tt sample 1", 60.0), ("tt sample 2", 70.0), ("tt sample 3", 65.0),
                ("ss_cold sample 1", 55.0), ("ss_cold sample 2", 80.0)]
-    assert datasheet.spread(entries[::order], {}) == (55.0, 65.0, 80.0)
+    assert datasheet.spread(entries[::order]) == (55.0, 65.0, 80.0)
 
 
 def test_spread_of_nothing():
     print("case: a row with no figures")
-    assert datasheet.spread([], {}) is None
+    assert datasheet.spread([]) is None
 
 
 def test_limit_text():
