@@ -305,7 +305,10 @@ The model, its bench and the datasheet generator add no block, loop or port, so 
 plan review. The rows below are the faults found while they were built, by their own runs and by
 the unit tests of tests/test_model.py. Those tests take their known answers from the equations
 worked by hand. Twenty mutated copies of the model code (factors of 2, swapped arguments, signs,
-min and max) were each failed by at least one test in a scratch run that is not kept.
+min and max) were each failed by at least one test in a scratch run that is not kept. The
+figures in D1 and D2 come from the model decks run with ngspice at tt on the extracted core, and
+those in D7 from the loop bench (``signoff sim signoff/lesta_core.toml loop``) on a patched
+scratch copy, all on 2026-12-25 and not kept.
 
 .. list-table::
    :header-rows: 1

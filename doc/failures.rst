@@ -227,6 +227,9 @@ schematics.
 The model's output-stage distortion from a DC sweep
 ----------------------------------------------------
 
+The figures in this entry and the next come from the model decks run with ngspice at tt on the
+extracted core (2026-12-25), in a scratch folder that is not kept.
+
 The first model took the output stage's odd-order term from a DC sweep of the open-loop core
 into its load (a1 and a3 of the differential transfer). At tt that gave an open-loop HD3 of
 about -65 dBc at 400 mVpp, while a 1 MHz tone on the same core gives -84.3 dBc. Above the Miller

@@ -148,6 +148,6 @@ junction areas and perimeters, and every matched copy is a repeated instance, ne
 Three planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
 of the project: a feedback string cut to nine units, caught by the row function_tt; Miller
 capacitors sized for twice the kit's MIM density in the schematic and the layout, which moves the
-model's gain-bandwidth from 202 to 363 MHz and is caught by the row pm_dm of
-signoff/lesta_core.toml; and a lower input-quad row linked to the wrong stage-1 trunk in the
+model's gain-bandwidth from 202 to 363 MHz at tt (the model bench on a patched copy, 2026-12-25,
+in doc/design_notes.rst) and is caught by the row pm_dm of signoff/lesta_core.toml; and a lower input-quad row linked to the wrong stage-1 trunk in the
 layout script, caught by LVS.
