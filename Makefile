@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise loop hd3 cmrr idd tran startup model
+BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode logic logic_reset model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # blocks before the core, which places them as subcells
 LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core
@@ -16,7 +16,9 @@ all: typical
 typical:
 	@SIGNOFF="$(SIGNOFF)" scripts/typical.sh $(BENCHES)
 
-test: unit layout signoff datasheet
+# CI's command: the datasheet goes to build/, so a clean clone stays clean
+test: unit layout signoff
+	$(PYTHON) scripts/datasheet.py --out build/datasheet
 
 # draw the core and its blocks into build/layout
 layout:
@@ -51,9 +53,9 @@ signoff:
 	@awk -F, '$$1 == "noise" {print $$2, $$3; n++} END {exit n ? 0 : 1}' build/signoff/lesta/spec/values.csv \
 	  || { echo "no noise figures in build/signoff/lesta/spec/values.csv"; exit 1; }
 
-# write doc/datasheet.rst and its curves from the last run of signoff/lesta.toml
+# refresh doc/datasheet.rst and its curves from the last run of signoff/lesta.toml
 datasheet:
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/datasheet.py --out doc
 
 clean:
 	rm -rf build

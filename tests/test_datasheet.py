@@ -58,3 +58,14 @@ def test_run_without_model_record(tmp_path):
     (tmp_path / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n")
     with pytest.raises(datasheet.RunError, match="model record"):
         datasheet.load_run(str(tmp_path))
+
+
+def test_out_needs_a_folder(capsys):
+    print("case: --out with nothing after it")
+    sys_argv = sys.argv
+    sys.argv = ["datasheet.py", "--out"]
+    try:
+        assert datasheet.main() == 1
+    finally:
+        sys.argv = sys_argv
+    assert "--out needs a folder" in capsys.readouterr().out
