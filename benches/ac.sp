@@ -18,7 +18,15 @@ vinn inn_source 0 dc {vcm_in} ac 0.5 180
 rsp inp_source inp 10
 rsn inn_source inn 10
 
-xdut inp inn outp outn vocm ibias vdd 0 lesta
+* switch gates, set by the control section
+vtap8 tap8 0 0
+vtap14 tap14 0 0
+vtap20 tap20 0 {vdd}
+vtap26 tap26 0 0
+vcca cca 0 0
+vccb ccb 0 0
+
+xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 
 * channel filter load
 cloadp outp 0 2p
@@ -27,18 +35,50 @@ rload outp outn 20k
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vdd vocm_source
 
-* sweep the differential gain
-ac dec 50 1k 1g
-let gain = db(v(outp) - v(outn))
-meas ac gain_db find gain at=100k
+* read the gate level
+op
+let gate_level = v(vdd)
+set gate = "$&gate_level"
 
-* find the -3 dB edge below the 100 kHz gain
-let edge = gain_db - 3
-meas ac bw_hz when gain=edge fall=1
-let bw_mhz = bw_hz / 1e6
-print bw_mhz
+* run each gain step as the control logic holds it once settled
+* The 20 dB step prints the locked rows' names, the others carry a step prefix.
+foreach step 8 14 20 26
+  alter vtap8 dc = 0
+  alter vtap14 dc = 0
+  alter vtap20 dc = 0
+  alter vtap26 dc = 0
+  alter vtap$step dc = $gate
+  alter vcca dc = 0
+  alter vccb dc = 0
+  if $step < 20
+    alter vcca dc = $gate
+  end
+  if $step = 8
+    alter vccb dc = $gate
+  end
+  set tag = "step{$step}_"
+  if $step = 20
+    set tag = ""
+  end
+
+  * read the output common mode against vocm
+  op
+  let {$tag}vocm_err_mv = 1e3 * abs((v(outp) + v(outn)) / 2 - v(vocm_source))
+  print {$tag}vocm_err_mv
+
+  * sweep the differential gain
+  ac dec 50 1k 1g
+  let gain = db(v(outp) - v(outn))
+  meas ac {$tag}gain_db find gain at=100k
+
+  * find the -3 dB edge below the 100 kHz gain
+  let edge = {$tag}gain_db - 3
+  meas ac {$tag}bw_hz when gain=edge fall=1
+  let {$tag}bw_mhz = {$tag}bw_hz / 1e6
+  print {$tag}bw_mhz
+end
 .endc
 
 .end

@@ -18,7 +18,15 @@ vinn inn_source 0 dc {vcm_in} ac 0
 rsp inp_source inp 10
 rsn inn_source inn 10
 
-xdut inp inn outp outn vocm ibias vdd 0 lesta
+* switch gates, set by the control section
+vtap8 tap8 0 0
+vtap14 tap14 0 0
+vtap20 tap20 0 {vdd}
+vtap26 tap26 0 0
+vcca cca 0 0
+vccb ccb 0 0
+
+xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 
 * channel filter load
 cloadp outp 0 2p
@@ -27,28 +35,56 @@ rload outp outn 20k
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vdd
 
-* drive differentially, 1 V across the sources
-* Both runs stay in one session so that they share one mismatch draw.
-alter @vinp[acmag] = 0.5
-alter @vinn[acmag] = 0.5
-alter @vinn[acphase] = 180
-ac lin 3 0.9meg 1.1meg
-let diff_gain = mag(v(outp) - v(outn))
-meas ac gain_dm find diff_gain at=1meg
+* read the gate level
+op
+let gate_level = v(vdd)
+set gate = "$&gate_level"
 
-* drive the common mode, 1 V on both sources
-alter @vinp[acmag] = 1
-alter @vinn[acmag] = 1
-alter @vinn[acphase] = 0
-ac lin 3 0.9meg 1.1meg
-let cross_gain = mag(v(outp) - v(outn))
-meas ac gain_cm find cross_gain at=1meg
+* run each gain step as the control logic holds it once settled
+* The 20 dB step prints the locked rows' names, the others carry a step prefix.
+foreach step 8 14 20 26
+  alter vtap8 dc = 0
+  alter vtap14 dc = 0
+  alter vtap20 dc = 0
+  alter vtap26 dc = 0
+  alter vtap$step dc = $gate
+  alter vcca dc = 0
+  alter vccb dc = 0
+  if $step < 20
+    alter vcca dc = $gate
+  end
+  if $step = 8
+    alter vccb dc = $gate
+  end
+  set tag = "step{$step}_"
+  if $step = 20
+    set tag = ""
+  end
 
-* compare the two gains
-let cmrr_db = 20 * log10(ac1.gain_dm / gain_cm)
-print cmrr_db
+  * drive differentially, 1 V across the sources
+  * Every run stays in one session so that all share one mismatch draw.
+  alter @vinp[acmag] = 0.5
+  alter @vinn[acmag] = 0.5
+  alter @vinn[acphase] = 180
+  ac lin 3 0.9meg 1.1meg
+  let diff_gain = mag(v(outp) - v(outn))
+  meas ac {$tag}gain_dm find diff_gain at=1meg
+  set plot_dm = $curplot
+
+  * drive the common mode, 1 V on both sources
+  alter @vinp[acmag] = 1
+  alter @vinn[acmag] = 1
+  alter @vinn[acphase] = 0
+  ac lin 3 0.9meg 1.1meg
+  let cross_gain = mag(v(outp) - v(outn))
+  meas ac {$tag}gain_cm find cross_gain at=1meg
+
+  * compare the two gains
+  let {$tag}cmrr_db = 20 * log10({$plot_dm}.{$tag}gain_dm / {$tag}gain_cm)
+  print {$tag}cmrr_db
+end
 .endc
 
 .end

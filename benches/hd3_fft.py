@@ -13,14 +13,25 @@ SWING_TOLERANCE = 0.02
 MIN_PERIODS = 4
 MIN_SAMPLES_PER_PERIOD = 16
 LEAKAGE_SHARE = 0.1
-WAVE_FILE = "hd3_wave.txt"
 
-# map each figure to its output pair
-PAIRS = {
-    "hd3_dbc": ("outp", "outn"),
-    "hd3_open_dbc": ("outp_open", "outn_open"),
+# map each figure to its output pair and its swing figure, for each bench
+# The hd3 bench writes the 20 dB step as outp and outn and every other gain step with a step
+# suffix; the hd3_open bench writes the open-loop core alone.
+BENCHES = {
+    "closed": {
+        "wave_file": "hd3_wave.txt",
+        "pairs": {
+            "step8_hd3_dbc": ("outp_step8", "outn_step8", "step8_out_mvpp"),
+            "step14_hd3_dbc": ("outp_step14", "outn_step14", "step14_out_mvpp"),
+            "hd3_dbc": ("outp", "outn", "out_mvpp"),
+            "step26_hd3_dbc": ("outp_step26", "outn_step26", "step26_out_mvpp"),
+        },
+    },
+    "open": {
+        "wave_file": "hd3_open_wave.txt",
+        "pairs": {"hd3_open_dbc": ("outp_open", "outn_open", "out_open_mvpp")},
+    },
 }
-AMPLITUDES = {"hd3_dbc": "out_mvpp", "hd3_open_dbc": "out_open_mvpp"}
 
 
 class Unusable(Exception):
@@ -31,18 +42,23 @@ def say(text):
     print(f"hd3_fft: {text}", flush=True)
 
 
-def input_path(arguments):
+def parse_arguments(arguments):
+    """The bench (--open for the open-loop bench) and the wave file, by default in SIGNOFF_DIR."""
+    bench = "closed"
+    if arguments and arguments[0] == "--open":
+        bench = "open"
+        arguments = arguments[1:]
     if len(arguments) > 1:
         raise Unusable("give at most one wave file")
     if arguments:
-        return Path(arguments[0])
+        return bench, Path(arguments[0])
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise Unusable("no wave file given and SIGNOFF_DIR is not set")
-    return Path(folder) / WAVE_FILE
+    return bench, Path(folder) / BENCHES[bench]["wave_file"]
 
 
-def read_waves(path):
+def read_waves(path, pairs):
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -54,7 +70,7 @@ def read_waves(path):
     names = lines[0].split()
     if not names or names[0] != "time" or len(set(names)) != len(names):
         raise Unusable(f"{path}: line 1 is not a header of distinct names starting with time")
-    wanted = [name for pair in PAIRS.values() for name in pair]
+    wanted = [name for positive, negative, _ in pairs.values() for name in (positive, negative)]
     if missing := [name for name in wanted if name not in names]:
         raise Unusable(f"{path} has no column {', '.join(missing)}")
 
@@ -119,18 +135,19 @@ def third_harmonic(signal, periods, name):
 
 
 def main(arguments):
-    path = input_path(arguments)
-    waves = read_waves(path)
+    bench, path = parse_arguments(arguments)
+    pairs = BENCHES[bench]["pairs"]
+    waves = read_waves(path, pairs)
     say(f"read {len(waves['time'])} samples of {len(waves) - 1} waves from {path}")
 
     periods, per_period, start, resampled = last_periods(waves)
     say(f"analysing {periods} periods of {TONE_HZ / 1e6:g} MHz from {start * 1e6:.4g} us, {per_period} samples a period")
 
     figures = {}
-    for figure, (positive, negative) in PAIRS.items():
+    for figure, (positive, negative, swing_figure) in pairs.items():
         name = f"{positive} - {negative}"
         figures[figure], swing = third_harmonic(resampled[positive] - resampled[negative], periods, name)
-        figures[AMPLITUDES[figure]] = 1e3 * swing
+        figures[swing_figure] = 1e3 * swing
 
         # hold the swing that the row is stated at
         if abs(1e3 * swing / SWING_MVPP - 1) > SWING_TOLERANCE:

@@ -19,7 +19,15 @@ vinn inn_source 0 {vcm_in}
 rsp inp_source inp 10
 rsn inn_source inn 10
 
-xdut inp inn outp outn vocm ibias vdd 0 lesta
+* switch gates, set by the control section
+vtap8 tap8 0 0
+vtap14 tap14 0 0
+vtap20 tap20 0 {vdd}
+vtap26 tap26 0 0
+vcca cca 0 0
+vccb ccb 0 0
+
+xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 
 * channel filter load
 cloadp outp 0 2p
@@ -28,13 +36,40 @@ rload outp outn 20k
 
 .control
 set num_threads=1
-save vdd#branch
+save vdd#branch vdd
 
-* average the supply current once settled
-tran 10n 10u 0 10n
-meas tran supply_a avg i(vdd) from=5u to=10u
-let idd_ma = -supply_a * 1e3
-print idd_ma
+* read the gate level
+op
+let gate_level = v(vdd)
+set gate = "$&gate_level"
+
+* run each gain step as the control logic holds it once settled
+* The 20 dB step prints the locked rows' names, the others carry a step prefix.
+foreach step 8 14 20 26
+  alter vtap8 dc = 0
+  alter vtap14 dc = 0
+  alter vtap20 dc = 0
+  alter vtap26 dc = 0
+  alter vtap$step dc = $gate
+  alter vcca dc = 0
+  alter vccb dc = 0
+  if $step < 20
+    alter vcca dc = $gate
+  end
+  if $step = 8
+    alter vccb dc = $gate
+  end
+  set tag = "step{$step}_"
+  if $step = 20
+    set tag = ""
+  end
+
+  * average the supply current once settled
+  tran 10n 10u 0 10n
+  meas tran {$tag}supply_a avg i(vdd) from=5u to=10u
+  let {$tag}idd_ma = -{$tag}supply_a * 1e3
+  print {$tag}idd_ma
+end
 .endc
 
 .end

@@ -24,7 +24,15 @@ einn inn_source cm diff 0 -0.5
 rsp inp_source inp 10 noisy=0
 rsn inn_source inn 10 noisy=0
 
-xdut inp inn outp outn vocm ibias vdd 0 lesta
+* switch gates, set by the control section
+vtap8 tap8 0 0
+vtap14 tap14 0 0
+vtap20 tap20 0 {vdd}
+vtap26 tap26 0 0
+vcca cca 0 0
+vccb ccb 0 0
+
+xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 
 * channel filter load
 cloadp outp 0 2p
@@ -34,38 +42,71 @@ rload outp outn 20k
 .control
 set num_threads=1
 
-* sweep the input-referred density
-* 20 points a decade from 1 kHz puts a point exactly on 1 MHz.
-noise v(outp,outn) vdiff dec 20 1k 3meg
-setplot noise1
-let points = length(frequency)
-let floor = inoise_spectrum[points - 1]
-let vn_in_1mhz = 0
-let corner_hz = 0
-let k = 0
-while k < points
-  if abs(frequency[k] / 1e6 - 1) < 1e-6
-    let vn_in_1mhz = inoise_spectrum[k] * 1e9
-  end
-  if inoise_spectrum[k] > sqrt(2) * floor
-    let corner_hz = frequency[k]
-  end
-  let k = k + 1
-end
+* read the gate level
+op
+let gate_level = v(vdd)
+set gate = "$&gate_level"
 
-* report the density at 1 MHz
-if vn_in_1mhz > 0
-  print vn_in_1mhz
-else
-  echo "no sweep point at 1 MHz"
-  echo "vn_in_1mhz = failed"
-end
+* run each gain step as the control logic holds it once settled
+* The 20 dB step prints the locked rows' names, the others carry a step prefix. Each
+* noise run leaves a spectrum plot and an integral plot, so the spectra are noise1,
+* noise3, noise5 and noise7.
+set spectrum_index = 1
+foreach step 8 14 20 26
+  alter vtap8 dc = 0
+  alter vtap14 dc = 0
+  alter vtap20 dc = 0
+  alter vtap26 dc = 0
+  alter vtap$step dc = $gate
+  alter vcca dc = 0
+  alter vccb dc = 0
+  if $step < 20
+    alter vcca dc = $gate
+  end
+  if $step = 8
+    alter vccb dc = $gate
+  end
+  set tag = "step{$step}_"
+  if $step = 20
+    set tag = ""
+  end
 
-* report the flicker corner
-* The density at 3 MHz stands for the white floor, and the corner is the last point of
-* the sweep where the density is sqrt(2) above it, so flicker and white power meet there.
-let flicker_corner_khz = corner_hz / 1e3
-print flicker_corner_khz
+  * sweep the input-referred density
+  * 20 points a decade from 1 kHz puts a point exactly on 1 MHz.
+  noise v(outp,outn) vdiff dec 20 1k 3meg
+  setplot noise$spectrum_index
+  let next_index = $spectrum_index + 2
+  set spectrum_index = "$&next_index"
+  let points = length(frequency)
+  let floor = inoise_spectrum[points - 1]
+  let density = 0
+  let corner_hz = 0
+  let k = 0
+  while k < points
+    if abs(frequency[k] / 1e6 - 1) < 1e-6
+      let density = inoise_spectrum[k] * 1e9
+    end
+    if inoise_spectrum[k] > sqrt(2) * floor
+      let corner_hz = frequency[k]
+    end
+    let k = k + 1
+  end
+
+  * report the density at 1 MHz
+  if density > 0
+    let {$tag}vn_in_1mhz = density
+    print {$tag}vn_in_1mhz
+  else
+    echo "no sweep point at 1 MHz"
+    echo "{$tag}vn_in_1mhz = failed"
+  end
+
+  * report the flicker corner
+  * The density at 3 MHz stands for the white floor, and the corner is the last point of
+  * the sweep where the density is sqrt(2) above it, so flicker and white power meet there.
+  let {$tag}flicker_corner_khz = corner_hz / 1e3
+  print {$tag}flicker_corner_khz
+end
 .endc
 
 .end

@@ -19,7 +19,15 @@ vinn inn_source 0 {vcm_in}
 rsp inp_source inp 10
 rsn inn_source inn 10
 
-xdut inp inn outp outn vocm ibias vdd 0 lesta
+* switch gates, held at 20 dB as the control logic holds them from reset
+vtap8 tap8 0 0
+vtap14 tap14 0 0
+vtap20 tap20 0 pwl(0 0 5u {vdd})
+vtap26 tap26 0 0
+vcca cca 0 0
+vccb ccb 0 0
+
+xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 
 * channel filter load
 cloadp outp 0 2p

@@ -103,12 +103,14 @@ label_pad $stage2 outp 3
 label_pad $stage2 outn 4
 label_pad $cmfb sensp 5
 label_pad $cmfb sensn 6
-label_pad $cmfb vocm 7
-label_pad $bias ibias 8
+label_pad $stage2 d1p 7
+label_pad $stage2 d1n 8
+label_pad $cmfb vocm 9
+label_pad $bias ibias 10
 lassign [dict get $stage1 vdd] layer x1 y1 x2 y2
-draw::port vdd $layer [expr {$x_vdd - $strap / 2}] $y1 $x1 $y2 9
+draw::port vdd $layer [expr {$x_vdd - $strap / 2}] $y1 $x1 $y2 11
 lassign [dict get $stage1 vss] layer x1 y1 x2 y2
-draw::port vss $layer $x2 $y1 [expr {$x_vss + $strap / 2}] $y2 10
+draw::port vss $layer $x2 $y1 [expr {$x_vss + $strap / 2}] $y2 12
 
 # Check and save
 select top cell

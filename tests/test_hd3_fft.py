@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "hd3_fft.py"
 CASES = ROOT / "tests" / "cases"
 TONE_HZ = 1e6
-COLUMNS = ("outp", "outn", "outp_open", "outn_open")
+STEPS = ("_step8", "_step14", "", "_step26")
+COLUMNS = tuple(name + suffix for suffix in STEPS + ("_open",) for name in ("outp", "outn"))
 
 
 def dbc(level):
@@ -29,17 +30,22 @@ def differential(time, harmonics):
 
 
 def write_waves(path, closed, opened, periods=10.1, per_period=1000, order=COLUMNS, time=None, drift=0.0):
-    """Write both output pairs as the hd3 bench does, around a 0.9 V common mode.
+    """Write every output pair as the hd3 benches do, around a 0.9 V common mode.
 
-    The common mode carries a strong third harmonic of its own, which only the
-    difference of a pair cancels. drift adds a differential ramp of that many volts
-    across the whole file to the closed-loop pair.
+    The 20 dB pair carries closed, and each other gain step the same with its third
+    harmonic moved by STEP_OFFSETS, so that a pair read from the wrong columns shows.
+    The open-loop pair carries opened. The common mode carries a strong third harmonic
+    of its own, which only the difference of a pair cancels. drift adds a differential
+    ramp of that many volts across the whole file to the 20 dB pair.
     """
     if time is None:
         time = numpy.arange(round(periods * per_period) + 1) / (per_period * TONE_HZ)
     common = 0.9 + 0.05 * numpy.cos(2 * math.pi * 3 * TONE_HZ * time)
     ramp = drift * (time - time[0]) / (time[-1] - time[0])
     pairs = {"": differential(time, closed) + ramp, "_open": differential(time, opened)}
+    for suffix, offset in STEP_OFFSETS.items():
+        peak, phase = closed[3]
+        pairs[suffix] = differential(time, closed | {3: (peak * dbc(offset), phase)})
     columns = {}
     for suffix, wave in pairs.items():
         columns["outp" + suffix] = common + wave / 2
@@ -49,6 +55,10 @@ def write_waves(path, closed, opened, periods=10.1, per_period=1000, order=COLUM
         lines.append(" ".join(f"{value: .10e}" for value in (moment, *(columns[name][row] for name in order))))
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# each gain step's third harmonic against the 20 dB step's, in dB
+STEP_OFFSETS = {"_step8": 6.0, "_step14": 3.0, "_step26": -3.0}
 
 
 def run(*arguments, environment=None):
@@ -76,47 +86,60 @@ OPENED = {1: (0.2, 40), 2: (0.2 * dbc(-40), 0), 3: (0.2 * dbc(-51), 200), 5: (0.
 
 def test_known_third_harmonic(tmp_path):
     print("case: -72 and -51 dBc third harmonics at 400 mVpp")
-    code, figures = run(write_waves(tmp_path / "wave.txt", CLOSED, OPENED))
+    path = write_waves(tmp_path / "wave.txt", CLOSED, OPENED)
+    code, figures = run(path)
     assert code == 0
     assert figures["hd3_dbc"] == pytest.approx(-72, abs=0.02)
-    assert figures["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
+    assert figures["step8_hd3_dbc"] == pytest.approx(-66, abs=0.02)
+    assert figures["step14_hd3_dbc"] == pytest.approx(-69, abs=0.02)
+    assert figures["step26_hd3_dbc"] == pytest.approx(-75, abs=0.02)
     assert figures["out_mvpp"] == pytest.approx(400, abs=0.05)
-    assert figures["out_open_mvpp"] == pytest.approx(400, abs=0.05)
+    assert figures["step8_out_mvpp"] == pytest.approx(400, abs=0.05)
+    assert "hd3_open_dbc" not in figures
+    code, figures = run("--open", path)
+    assert code == 0
+    assert figures == pytest.approx({"hd3_open_dbc": -51, "out_open_mvpp": 400}, abs=0.05)
 
 
 def test_figures_follow_their_pair_in_both_orders(tmp_path):
     print("case: closed and open levels swapped")
-    code, figures = run(write_waves(tmp_path / "swapped.txt", OPENED, CLOSED))
+    path = write_waves(tmp_path / "swapped.txt", OPENED, CLOSED)
+    code, figures = run(path)
     assert code == 0
     assert figures["hd3_dbc"] == pytest.approx(-51, abs=0.02)
-    assert figures["hd3_open_dbc"] == pytest.approx(-72, abs=0.02)
+    assert figures["step8_hd3_dbc"] == pytest.approx(-45, abs=0.02)
+    assert run("--open", path)[1]["hd3_open_dbc"] == pytest.approx(-72, abs=0.02)
 
     print("case: columns written in another order")
-    code, figures = run(write_waves(tmp_path / "reordered.txt", CLOSED, OPENED, order=COLUMNS[::-1]))
+    path = write_waves(tmp_path / "reordered.txt", CLOSED, OPENED, order=COLUMNS[::-1])
+    code, figures = run(path)
     assert code == 0
     assert figures["hd3_dbc"] == pytest.approx(-72, abs=0.02)
-    assert figures["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
+    assert figures["step26_hd3_dbc"] == pytest.approx(-75, abs=0.02)
+    assert run("--open", path)[1]["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
 
 
 def test_third_harmonic_doubled(tmp_path):
     print("case: closed-loop third harmonic doubled")
     closed = CLOSED | {3: (0.4 * dbc(-72), 75)}
-    code, figures = run(write_waves(tmp_path / "wave.txt", closed, OPENED))
+    path = write_waves(tmp_path / "wave.txt", closed, OPENED)
+    code, figures = run(path)
     assert code == 0
     assert figures["hd3_dbc"] == pytest.approx(-72 + 20 * math.log10(2), abs=0.02)
-    assert figures["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
+    assert run("--open", path)[1]["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
 
 
 def test_swing_held_at_400_mvpp(tmp_path):
     print("case: 404 mVpp closed, 396 mVpp open")
-    code, figures = run(write_waves(tmp_path / "near.txt", CLOSED | {1: (0.202, 0)}, OPENED | {1: (0.198, 40)}))
+    path = write_waves(tmp_path / "near.txt", CLOSED | {1: (0.202, 0)}, OPENED | {1: (0.198, 40)})
+    code, figures = run(path)
     assert code == 0
     assert figures["out_mvpp"] == pytest.approx(404, abs=0.05)
-    assert figures["out_open_mvpp"] == pytest.approx(396, abs=0.05)
+    assert run("--open", path)[1]["out_open_mvpp"] == pytest.approx(396, abs=0.05)
     print("case: 380 mVpp closed")
     assert_refused(*run(write_waves(tmp_path / "low.txt", CLOSED | {1: (0.19, 0)}, OPENED)))
     print("case: 420 mVpp open")
-    assert_refused(*run(write_waves(tmp_path / "high.txt", CLOSED, OPENED | {1: (0.21, 40)})))
+    assert_refused(*run("--open", write_waves(tmp_path / "high.txt", CLOSED, OPENED | {1: (0.21, 40)})))
 
 
 def test_window_ends_at_the_last_sample(tmp_path):
@@ -139,10 +162,11 @@ def test_uneven_time_steps(tmp_path):
     steps = generator.uniform(0.5e-9, 1e-9, 12000)
     time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
     time = time[time <= 10.2e-6]
-    code, figures = run(write_waves(tmp_path / "wave.txt", CLOSED, OPENED, time=time))
+    path = write_waves(tmp_path / "wave.txt", CLOSED, OPENED, time=time)
+    code, figures = run(path)
     assert code == 0
     assert figures["hd3_dbc"] == pytest.approx(-72, abs=0.02)
-    assert figures["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
+    assert run("--open", path)[1]["hd3_open_dbc"] == pytest.approx(-51, abs=0.02)
 
 
 def test_slow_drift(tmp_path):
@@ -156,11 +180,19 @@ def test_slow_drift(tmp_path):
 
 
 def test_input_from_the_run_folder(tmp_path):
-    print("case: wave file found through SIGNOFF_DIR")
+    print("case: wave files found through SIGNOFF_DIR")
     write_waves(tmp_path / "hd3_wave.txt", CLOSED, OPENED)
-    code, figures = run(environment={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    code, figures = run(environment=environment)
     assert code == 0
     assert figures["hd3_dbc"] == pytest.approx(-72, abs=0.02)
+    print("case: the open-loop bench's file is missing")
+    assert_refused(*run("--open", environment=environment))
+    # the open-loop file carries the closed levels, so the figure shows which file was read
+    write_waves(tmp_path / "hd3_open_wave.txt", OPENED, CLOSED)
+    code, figures = run("--open", environment=environment)
+    assert code == 0
+    assert figures["hd3_open_dbc"] == pytest.approx(-72, abs=0.02)
 
 
 def test_missing_file(tmp_path):
@@ -202,6 +234,14 @@ def test_time_going_back(tmp_path):
     ("hd3_no_column.txt", "no column outn_open"),
 ])
 def test_garbled_input(name, complaint, capfd):
+    # the cases hold the open-loop pair, so the open-loop bench reads them
     print(f"case: {name}")
-    assert_refused(*run(CASES / name))
+    assert_refused(*run("--open", CASES / name))
     assert complaint in capfd.readouterr().out
+
+
+def test_step_pair_missing(tmp_path, capfd):
+    print("case: the 26 dB step's columns left out")
+    order = tuple(name for name in COLUMNS if not name.endswith("_step26"))
+    assert_refused(*run(write_waves(tmp_path / "wave.txt", CLOSED, OPENED, order=order)))
+    assert "no column outp_step26, outn_step26" in capfd.readouterr().out

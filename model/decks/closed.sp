@@ -18,9 +18,10 @@ einn inn_source cm diff 0 -0.5
 rsp inp_source inp 10 noisy=0
 rsn inn_source inn 10 noisy=0
 
-* amplifier, wired as in lesta.spice
-xcore xp xn outp outn outp outn vocm ibias vdd 0 lesta_core
-xfb inp inn xp xn outp outn 0 lesta_fb
+* amplifier at 20 dB, wired as in lesta.spice
+xcore xp xn outp outn outp outn d1p d1n vocm ibias vdd 0 lesta_core
+xccsw outp outn d1p d1n 0 0 vdd 0 lesta_ccsw
+xfb inp inn xp xn outp outn 0 0 vdd 0 vdd 0 lesta_fb
 
 * channel filter load
 cloadp outp 0 2p
@@ -35,7 +36,7 @@ set wr_vecnames
 * operating point for the other decks
 op
 let x_dc = (v(xp) + v(xn)) / 2
-let d1_dc = (v(xcore.d1p) + v(xcore.d1n)) / 2
+let d1_dc = (v(d1p) + v(d1n)) / 2
 print x_dc d1_dc
 
 * closed-loop gain

@@ -2,15 +2,17 @@ LESTA feedback network, resistances and noise
 
 * one input resistor, driven at inp and read at xp
 * A noiseless 100 kohm load reads it, so inoise is the resistor's own density.
-vri inp 0 dc 1 ac 1
+vri inp 0 dc 0.6 ac 1
 rread_i xp 0 100k noisy=0
 
 * one feedback string, driven at outp and read at xn
-vrf outp 0 dc 1 ac 1
+vrf outp 0 dc 0.6 ac 1
 rread_f xn 0 100k noisy=0
 
-* the other ends float, so their strings carry no current
-xfb inp inn xp xn outp outn 0 lesta_fb
+* the 20 dB tap closed, the other ends float, so their strings carry no current
+* The drives sit near the summing nodes' own level, where the tap switch has its working Ron.
+vgate gate 0 {vdd}
+xfb inp inn xp xn outp outn 0 0 gate 0 gate 0 lesta_fb
 
 .control
 set num_threads=1

@@ -19,14 +19,15 @@ edrivep xp_drive xcm drive 0 0.5
 edriven xn_drive xcm drive 0 -0.5
 vsensep xp_drive xp 0
 vsensen xn_drive xn 0
-xcore xp xn outp outn outp outn vocm ibias vdd 0 lesta_core
+xcore xp xn outp outn outp outn d1p d1n vocm ibias vdd 0 lesta_core
+xccsw outp outn d1p d1n 0 0 vdd 0 lesta_ccsw
 
 * feedback network as the output's load
 * Its summing nodes stay apart from the core, so the loop is open.
 vcm cm 0 {vcm_in}
 rsp cm inp 10
 rsn cm inn 10
-xfb inp inn fxp fxn outp outn 0 lesta_fb
+xfb inp inn fxp fxn outp outn 0 0 vdd 0 vdd 0 lesta_fb
 
 * channel filter load
 cloadp outp 0 2p

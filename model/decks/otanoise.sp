@@ -25,7 +25,8 @@ rfbn fxn outp {r_fb} noisy=0
 vtest test 0 dc 0 ac 1
 etestp xp fxp test 0 0.5
 etestn xn fxn test 0 -0.5
-xcore xp xn outp outn outp outn vocm ibias vdd 0 lesta_core
+xcore xp xn outp outn outp outn d1p d1n vocm ibias vdd 0 lesta_core
+xccsw outp outn d1p d1n 0 0 vdd 0 lesta_ccsw
 
 * channel filter load, noiseless
 cloadp outp 0 2p

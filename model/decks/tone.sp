@@ -28,13 +28,14 @@ bsum shape_sum 0 v = v(shape1) + v(shape10)
 vxcm xcm 0 {vx_dc}
 edrivep xp xcm drive 0 0.5
 edriven xn xcm drive 0 -0.5
-xcore xp xn outp outn outp outn vocm ibias vdd 0 lesta_core
+xcore xp xn outp outn outp outn d1p d1n vocm ibias vdd 0 lesta_core
+xccsw outp outn d1p d1n 0 0 vdd 0 lesta_ccsw
 
 * feedback network as the output's load, loop open
 vcm cm 0 {vcm_in}
 rsp cm inp 10
 rsn cm inn 10
-xfb inp inn fxp fxn outp outn 0 lesta_fb
+xfb inp inn fxp fxn outp outn 0 0 vdd 0 vdd 0 lesta_fb
 
 * channel filter load
 cloadp outp 0 2p
