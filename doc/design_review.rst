@@ -364,3 +364,135 @@ scratch copy, all on 2026-12-25 and not kept.
      - Accepted. The fault fails the row at all three corners of lesta_core.toml. A change that
        adds differential margin must be checked against it, as the fault check will show.
      - The faults check of signoff/lesta_core.toml.
+
+Findings on the gain steps
+--------------------------
+
+The plan of the gain steps was reviewed by hand before the circuits were built (S and T rows).
+The change as built was then given, with the specification alone, to a fresh reviewer who ran
+no simulation (G rows). Figures in the last column come from the sign-off runs named in the
+README, on the extracted core with lesta_fb and lesta_ccsw as schematics, unless the row names
+another run. The step rows are named stepN_row in signoff/lesta.toml and
+signoff/lesta_crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - CMRR at 8 dB needs the sides' ratio mismatch within 1.1%, against 3.5% at 20 dB. The
+       first release's units would fail about 11 of 150 samples near 46.5 dB.
+     - serious
+     - The 1 kohm unit is three parallel res_high_po strips, 2.85 um by 25.08 um (about four
+       times the area). Strips at 5.73 um would put about 1 pF on the 10 kohm string.
+     - step8_cmrr and step14_cmrr, 30 samples at each locked corner.
+   * - S2
+     - An open Miller leg shorted across its capacitor still ties the output to the stage-1
+       node through its nulling resistor, and an NMOS short between two nodes near 0.9 V does
+       not turn on at ss_cold.
+     - serious
+     - A series nfet_01v8_lvt at the stage-1 end opens the leg (its source at d1), and a
+       pfet_01v8_lvt across the capacitor holds it discharged while the leg is open.
+     - The 20 dB rows with both legs open, the mode rows.
+   * - S3
+     - More gm1 for the 26 dB bandwidth costs the output CM over mismatch and the tail's
+       headroom at 8 dB.
+     - serious
+     - gm1 is kept. The 26 dB bandwidth is 14.3 MHz at ss_hot without a summing-node capacitor.
+       The tail is not widened in this cut (see G2).
+     - step26_bandwidth at the locked corners and crossings, step8_cm_error at the crossings.
+   * - S4
+     - Legs scaled to hold Rz C put the nulling zero in the right half-plane at 8 dB, where the
+       CS devices fall to about 150 uA.
+     - serious
+     - Each leg's resistor is 1.65 kohm, sized for the 8 and 14 dB gm2 with the switch in
+       series.
+     - step8_pm_dm and step14_pm_dm at the locked corners and crossings.
+   * - S5
+     - The steps add about an hour of CPU to CI.
+     - serious
+     - Each deck runs all four steps in one ngspice run, CMRR runs them inside each sample, and
+       the mode bench runs the logic in d_cosim for 30 us.
+     - The wall and CPU time that .ci/run prints.
+   * - T1
+     - 8 dB, not 26 dB, is the worst HD3 step, because each output drives 1.9 kohm.
+     - minor
+     - Budget rewritten.
+     - step8_hd3 at the locked corners and crossings.
+   * - T2
+     - The tap switch's Ron is largest at ss_hot, not ss_cold.
+     - minor
+     - Widths 128, 64, 32 and 16 um set Ron near 1% of each step's Rf at ss_hot and 1.62 V.
+     - stepN_gain at ss_hot.
+   * - T3
+     - A leg switched in dumps its charge into the stage-1 node, so the output CM dips and the
+       gain drops for about 0.3 us.
+     - minor
+     - The mode bench reads the gain from 2 us and the CM from 1 us after each change.
+     - mode_gain_tt, mode_gain and mode_cm.
+   * - G1
+     - With Cc fixed at 26 dB, the bandwidth at ss 85 C with 8 uA of bias was estimated at 9.0
+       to 9.3 MHz.
+     - serious
+     - None needed. The run gives 11.09 MHz there and 14.3 MHz at ss_hot.
+     - step26_bandwidth at the crossings.
+   * - G2
+     - At 8 dB the OTA inputs sit highest, so the tail may leave saturation at sf -40 C and the
+       CMFB absorbs the lost current as an output CM error.
+     - serious
+     - None yet. The DC CM error at 8 dB is 16.1 mV at sf -40 C with 12 uA of bias (6.3 mV at
+       20 dB), without mismatch. Widening the tail and its replica is left to the sizing pass
+       before the blocks are drawn.
+     - step8_cm_error at the crossings; over mismatch, the pending row cm_error_8db_mismatch.
+   * - G3
+     - The mode bench runs 4 of the 12 transitions and never 2-0 or 3-0, which close both legs
+       on one clock. It reads the gain and CM only, so swapped leg gates would pass it.
+     - serious
+     - None yet. The logic's testbench checks every ordered pair against the code table.
+     - Pending row mode_all_transitions.
+   * - G4
+     - The open leg's discharge PMOS may be nearly off at sf -40 C, so the leg's charge is
+       undefined when it closes.
+     - minor
+     - None yet. The CM deviation after 3-1 and 1-0 (each closing a leg) is within the row at
+       the locked corners.
+     - mode_cm; sf -40 C is not run by the mode bench.
+   * - G5
+     - At 8 dB with 8 uA of bias the CS devices keep about 38 uA at the signal peak.
+     - serious
+     - None needed where the rows hold.
+     - step8_hd3 and step8_pm_dm at ss 85 C with 8 uA of bias.
+   * - G6
+     - The schematic might leave out the string's capacitance, on which the strip width
+       depends.
+     - serious
+     - None needed. The kit's res_high_po model puts each strip's capacitance to its body at
+       both ends, so every run carries it, and the d1 loads are in every run.
+     - The 20 dB rows, rerun with the string.
+   * - G7
+     - The leg switch's Ron at ss_cold adds 130 to 300 ohm to the nulling resistor.
+     - minor
+     - The switch is in every transistor-level run.
+     - stepN_pm_dm at ff_cold and at ff 85 C with high passives.
+   * - G8
+     - The gates are driven by ideal sources and bridges, and the logic's rail is not stated.
+     - minor
+     - The logic runs from vdd. Transistor-level output cells come with the hardened logic.
+     - Pending row gate_drivers.
+   * - G9
+     - An asynchronous reset during a sequence may leave every tap open for about 1 ns while
+       the tap flops reset.
+     - minor
+     - None yet.
+     - Pending row reset_mid_sequence.
+   * - G10
+     - The logic has no planted fault, and the datasheet omits the DC current into the mixer
+       at 8 dB.
+     - minor
+     - None yet.
+     - Pending rows logic_planted_fault and datasheet_over_steps.

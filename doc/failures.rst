@@ -252,3 +252,23 @@ by 2.26 dB, and the bench stopped on its own misfit limit (0.5 dB).
 Fix: the fit starts from eighteen guesses for the high-frequency poles and the zero, spread
 around the core's gain-bandwidth, and keeps the best. Both cores now fit within 0.02 dB at every
 range tried.
+
+No model bin for a short lvt PMOS
+---------------------------------
+
+The first cut of lesta_ccsw sized the discharge switch across each Miller capacitor as a
+pfet_01v8_lvt at L = 0.15 um. The kit has no model bin for that length, so ngspice found no
+model for the device and the run failed (first run at tt on 2026-12-25).
+
+Fix: the switch is sized at L = 0.35 um, the shortest length with a bin. It only holds the open
+leg discharged, so its speed does not matter.
+
+The switch gates read a vector that was not saved
+-------------------------------------------------
+
+Each step deck reads the gate level from v(vdd) after an operating point, so that the gates
+follow the corner's supply. The first cut of the ac and cmrr decks saved only the outputs, so the
+read failed and the run stopped (first runs at tt on 2026-12-25). A save list in the noise deck
+stopped its .noise in the same way.
+
+Fix: every deck that reads the level saves vdd, and the noise deck has no save list.

@@ -2,8 +2,8 @@
 
 LESTA is a low-noise, fully differential baseband amplifier for one I or Q channel of a zero-IF
 receiver in SKY130. It follows a passive mixer through 1 kΩ input resistors and drives the
-channel filter with 20 dB of closed-loop gain at an output common mode of 0.9 V. It runs from
-1.62 to 1.98 V over −40 to 85 °C.
+channel filter with 8, 14, 20 or 26 dB of closed-loop gain at an output common mode of 0.9 V.
+It runs from 1.62 to 1.98 V over −40 to 85 °C.
 
 The core is a two-stage Miller OTA. Its PMOS input pair is a square-law pair, whose third
 harmonic follows HD3 = (Vd/Vov)²/32 (*Notes for the Analog Electronics course*, Sampietro,
@@ -11,19 +11,38 @@ section 7.4.1), where Vd is the pair's peak differential input. The same overdri
 noise and the tail headroom at the slow, cold corner. A bias block with a replica of one stage-1
 half, whose pair is gated by the summing nodes themselves, sets the fixed loads so that they
 follow the tail. A degenerated CMFB pair holds the output common mode at vocm, and res_high_po
-resistors close the loop with a 10:1 ratio.
+resistors close the loop.
+
+The gain is set by where each feedback string meets its summing node. Each string of 20 kΩ runs
+from an output to four taps, and an lvt NMOS switch a tap joins one tap to the summing node, so
+Rf is 2.5, 5, 10 or 20 kΩ. The switch sits at the summing-node end, where no signal current but
+the feedback current flows, and its width follows Rf so that Ron stays near 1% of it. At the
+two lower steps the loop gain would cross over higher, so lesta_ccsw adds Miller legs of 1.3 pF
+(14 and 8 dB) and 2.1 pF (8 dB) beside the core's fixed 1.6 pF. lesta_ctrl changes the step
+make-before-break, one switch action a clock, and resets to 20 dB.
 
 ```
-                  ┌──────── Rf 10 kΩ ◄──────────────────── outn
- inp ── Ri 1 kΩ ──┴─ xp ─►┐                          ┌─► outp ─┬── 2 pF a side and
-                          │  stage 1  ──►  stage 2   │         │   20 kΩ across (filter)
- inn ── Ri 1 kΩ ──┬─ xn ─►┘  PMOS pair     CS NMOS,  └─► outn ─┤
-                  │                        Miller Cc           │
-                  └──────── Rf 10 kΩ ◄──────────────────── outp │
-                              ▲ vcmfb                          │
- ibias ─► bias (replica) ─────┤         CMFB ◄── sensp, sensn ◄┘
-                              └──────── (sense node against vocm)
+               outn ── 2.5k ─┬─ 2.5k ─┬── 5k ──┬── 10k ──┐   string from outn, 20 kΩ
+                             t8       t14      t20       t26
+                             │        │        │         │   tap switches, one closed
+ inp ── Ri 1 kΩ ─────────────┴────────┴───┬────┴─────────┘   (tap8, tap14, tap20, tap26)
+                                          xp ─►┐                    ┌─► outp ─┬── 2 pF a side,
+                                               │ stage 1 ► stage 2  │         │   20 kΩ across
+ inn ── Ri 1 kΩ ── xn (string from outp) ─────►┘ PMOS    CS NMOS,   └─► outn ─┤   (filter)
+                                                 pair  d1 Cc 1.6 pF           │
+                                                        │                     │
+                    lesta_ccsw: legs a 1.3 pF, b 2.1 pF from d1p, d1n         │
+                                to outp, outn, closed by cca and ccb          │
+ ibias ─► bias (replica) ─► vcmfb ◄── CMFB ◄── sensp, sensn ◄─────────────────┘
+ gain[1:0], clk, rst_n ─► lesta_ctrl ─► tap8 tap14 tap20 tap26 cca ccb
 ```
+
+| Code | Gain | Tap closed | Miller legs | Rf |
+|---|---|---|---|---|
+| 0 | 8 dB (7.96) | tap8 | cca, ccb | 2.5 kΩ |
+| 1 | 14 dB (13.98) | tap14 | cca | 5 kΩ |
+| 2 | 20 dB, after reset | tap20 | none | 10 kΩ |
+| 3 | 26 dB (26.02) | tap26 | none | 20 kΩ |
 
 ## Results
 
@@ -85,19 +104,19 @@ square-law estimate.
 
 ## Usage
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, Python 3 with numpy, scipy, matplotlib
-and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and
+You need the SKY130 PDK under `PDK_ROOT`, ngspice with d_cosim, Icarus Verilog 12 or later, Magic,
+Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and
 tested apart from the project. Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench once at the typical corner on the schematic and prints its figures; a miss listed in signoff/pending is reported, any other miss or a simulation error fails |
-| `make test` | runs the unit tests, draws the core into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/, then `make datasheet` (what CI runs) |
+| `make` | runs every bench once at the typical corner on the schematic and prints its figures, every gain step's among them; a miss listed in signoff/pending is reported, any other miss or a simulation error fails |
+| `make test` | runs the unit tests, draws the core into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/, then writes the datasheet into build/datasheet (what CI runs; it leaves the clone unchanged) |
 | `make layout` | draws lesta_core and its four blocks with Magic into build/layout |
 | `make picture` | redraws doc/lesta_core_layout.png from build/layout (KLayout's Python module) |
 | `make noise-split` | prints each block's share of the noise at 1 MHz at the five locked corners |
-| `make datasheet` | writes doc/datasheet.rst and its curves in doc/datasheet/ from the last run of signoff/lesta.toml in build/signoff/lesta |
+| `make datasheet` | refreshes doc/datasheet.rst and its curves in doc/datasheet/ from the last run of signoff/lesta.toml in build/signoff/lesta |
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). A whole
@@ -106,16 +125,35 @@ on the extracted core.
 
 ## Ports
 
+lesta, the top cell, has these ports.
+
 | Port | Use |
 |---|---|
 | inp, inn | mixer outputs, common mode 0.45 to 0.55 V |
-| outp, outn | to the channel filter, 2 pF a side and 20 kΩ across |
+| outp, outn | to the channel filter, 2 pF a side and 20 kΩ across; at 8 dB each output also sources about 130 µA of DC into the mixer through the feedback path (input common mode 0.45 V) |
 | vocm | output common-mode reference, 0.9 V through 1 kΩ; it drives only a CMFB gate |
 | ibias | 10 µA sunk by the core's NMOS diode, from a current source at vdd |
+| tap8, tap14, tap20, tap26 | tap switch gates, high (vdd) to close; from lesta_ctrl, exactly one high once a change has settled |
+| cca, ccb | Miller leg gates, high (vdd) to close a leg; from lesta_ctrl |
 | vdd, vss | 1.62 to 1.98 V; the body of every res_high_po is on vss |
 
-lesta_core also has sensp and sensn, the far ends of the CMFB sense resistors. The top cell ties
-them to the outputs, and the loop bench breaks both loops there.
+lesta_core also has sensp and sensn, the far ends of the CMFB sense resistors, which the top
+cell ties to the outputs and the loop bench uses to break both loops, and d1p and d1n, the
+stage-1 outputs, where lesta_ccsw's legs end.
+
+rtl/lesta_ctrl.sv runs from vdd and has these ports.
+
+| Port | Use |
+|---|---|
+| clk | 20 MHz |
+| rst_n | asynchronous reset, active low; its release is synchronised by two flops; resets to 20 dB |
+| gain[1:0] | requested code; a code that arrives during a sequence is taken when the sequence ends |
+| tap[3:0] | tap26, tap20, tap14, tap8 from the top bit, registered |
+| cc[1:0] | ccb, cca from the top bit, registered |
+
+A change toward lower gain closes the new step's legs first, then its tap, and opens the old tap
+a clock later. A change toward higher gain closes the new tap, opens the old one a clock later,
+and only then drops the legs, so at least one tap is closed at every clock.
 
 ## Layout
 
@@ -132,8 +170,9 @@ and in doc/design_notes.rst.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb and the top lesta |
-| benches/ | one ngspice deck a bench, and hd3_fft.py, the FFT that the hd3 bench runs after each transient |
+| circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb, lesta_ccsw and the top lesta |
+| benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
+| rtl/ | lesta_ctrl.sv, the gain-step control logic (synthesisable SystemVerilog) |
 | layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias and lesta_core, and draw.tcl, their few shared procedures |
 | model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
 | scripts/ | typical.sh (`make`), noise_split.py, render_layout.py, which writes the layout picture, and datasheet.py, which writes the datasheet |
@@ -141,12 +180,12 @@ and in doc/design_notes.rst.
 | tests/ | unit tests of hd3_fft.py and of the model with their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet.rst with its curves in datasheet/ (generated), design_notes.rst, design_review.rst, failures.rst and the layout picture |
 
-Every capacitor named `cw_` is an estimated wire load, and only lesta_fb and lesta_unit, which
-stay schematics, have them. These are the only ideal elements in the circuits. Every MOSFET has
+Every capacitor named `cw_` is an estimated wire load, and only lesta_fb, lesta_ccsw and
+lesta_unit, which stay schematics, have them. These are the only ideal elements in the circuits. Every MOSFET has
 junction areas and perimeters, and every matched copy is a repeated instance, never `m=`.
 
 Three planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
-of the project: a feedback string cut to nine units, caught by the row function_tt; Miller
+of the project: the string's segment between the 14 and 20 dB taps cut to four units, so Rf at 20 dB is nine units, caught by the row function_tt; Miller
 capacitors sized for twice the kit's MIM density in the schematic and the layout, which moves the
 model's gain-bandwidth from 202 to 363 MHz at tt (the model bench on a patched copy, 2026-12-25,
 in doc/design_notes.rst) and is caught by the row pm_dm of signoff/lesta_core.toml; and a lower input-quad row linked to the wrong stage-1 trunk in the
