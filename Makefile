@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode logic logic_reset model
+BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode mode_all logic logic_reset model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # blocks before the core, which places them as subcells
 LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core

@@ -41,28 +41,29 @@ Crossings
 
 signoff/lesta_crossings.toml holds ten corners beyond the locked five, with the
 specification's limits on noise, gain, bandwidth, both phase margins, HD3, the transient gain
-and the start-up error, on the extracted core. The figures are from its run of 2026-12-25
-(SIGNOFF PASS). HD3 is at 400 mVpp and 1 MHz, CM is the output common-mode error after
-power-up, and the bias current is 10 uA unless the corner names it.
+and the start-up error, on the extracted core with lesta_fb and lesta_ccsw as schematics. The
+figures are from the CI run named in the README (2026-12-25 20:05 UTC, SIGNOFF PASS) and are at
+20 dB. HD3 is at 400 mVpp and 1 MHz, CM is the output common-mode error after power-up, and the
+bias current is 10 uA unless the corner names it.
 
 ========================== ====== ===== ===== ====== ====== ====== =====
 Corner                     noise  gain  BW    pm_dm  pm_cm  HD3    CM
                            nV     dB    MHz   deg    deg    dBc    mV
 ========================== ====== ===== ===== ====== ====== ====== =====
-fs_hot                     9.79   19.66 26.0  71.5   50.9   -92.6  2.6
-sf_cold                    7.47   19.85 31.7  70.5   61.6   -102.4 2.8
-ss_cold_high_supply        7.51   19.85 31.4  70.3   63.4   -104.3 2.2
-ff_hot_low_supply          9.57   19.75 27.9  70.4   53.4   -93.0  1.6
-ss_cold_low_rc             7.02   19.81 39.0  69.1   53.2   -99.0  2.6
-ff_hot_high_rc             10.17  19.79 22.4  71.4   61.5   -98.3  4.9
-sf_cold_bias_high (12 uA)  7.26   19.86 37.3  68.3   60.6   -106.3 6.3
-fs_hot_bias_high (12 uA)   9.36   19.68 30.7  69.4   51.5   -96.4  12.5
-ff_cold_bias_high (12 uA)  6.99   19.82 42.3  67.4   55.9   -104.2 3.3
-ss_hot_bias_low (8 uA)     10.43  19.81 19.5  73.0   61.3   -93.0  2.1
+fs_hot                     9.79   19.71 28.6  66.0   50.9   -92.6  2.6
+sf_cold                    7.47   19.88 36.0  61.0   61.6   -102.5 2.8
+ss_cold_high_supply        7.50   19.87 35.7  60.5   63.3   -104.5 2.2
+ff_hot_low_supply          9.57   19.79 30.6  64.9   53.3   -93.0  1.6
+ss_cold_low_rc             7.01   19.86 43.1  61.9   53.1   -99.0  2.6
+ff_hot_high_rc             10.18  19.82 25.3  63.9   61.4   -98.4  4.9
+sf_cold_bias_high (12 uA)  7.26   19.89 41.2  57.9   60.7   -106.4 6.3
+fs_hot_bias_high (12 uA)   9.36   19.73 33.2  63.4   51.5   -96.4  12.5
+ff_cold_bias_high (12 uA)  6.99   19.84 45.9  60.2   55.8   -104.3 3.3
+ss_hot_bias_low (8 uA)     10.44  19.87 22.4  65.8   61.1   -92.9  2.1
 ========================== ====== ===== ===== ====== ====== ====== =====
 
-The stretch row (10 nV/rtHz) is missed at two crossings: 10.17 at ff 85 C with the resistors
-high, where the resistor floor is highest and the pair hot, and 10.43 at ss 85 C with 8 uA of
+The stretch row (10 nV/rtHz) is missed at two crossings: 10.18 at ff 85 C with the resistors
+high, where the resistor floor is highest and the pair hot, and 10.44 at ss 85 C with 8 uA of
 bias, where gm1 is least. It gates nothing, and the configuration prints it.
 
 The CM loop keeps the least margin at fs 85 C (50.9 deg at 1.62 V and 51.5 deg with 12 uA). The
@@ -71,7 +72,7 @@ extracted wiring costs 4.5 deg there against the schematic, and the 7.5 kohm deg
 
 The fs 85 C crossing first gave 18.99 dB of gain, with 0.185 V across the input pair. Stage 2
 now runs at a lower current density (16 lvt units of 20/0.5 a side at 300 uA), so Vgs2 is about
-0.52 V and the pair keeps 0.33 V. The gain there is 19.66 dB and HD3 -92.6 dBc.
+0.52 V and the pair keeps 0.33 V. The gain there is 19.71 dB and HD3 -92.6 dBc.
 
 The bias current at 12 uA first collapsed the circuit at sf -40 C (doc/failures.rst). With the
 replica pair's gates on the summing nodes, the output common-mode error at 12 uA is 6.3 mV at
@@ -97,6 +98,104 @@ locked corners at -3.6 to +3.9 mV (schematic) instead of -9.8 to +0.2 mV. Togeth
 12.5 mV at the crossing on the extracted core. A replica whose load
 diodes sit at the stage-1 node's voltage (a level shift below vbl) would remove the 0.7% at its
 cause.
+
+Gain steps
+----------
+
+Each feedback string is 20 kohm of 1 kohm units from its output to the 26 dB tap, with taps at
+2.5, 5 and 10 kohm. One tap switch a step joins its tap to the summing node, where only the
+feedback current flows, so the switch's Ron adds to Rf alone and its nonlinearity sees no
+signal swing. The units past the closed tap hang on the summing node and carry no current. At 8
+and 14 dB the loop's feedback factor is larger, so lesta_ccsw adds Miller capacitance to hold
+the crossover near the 20 dB step's. The switches of the legs sit at the stage-1 end, whose
+voltage (about 0.5 V) gives them the most gate drive, and a PMOS across each capacitor keeps an
+open leg discharged.
+
+The taps, the switches and the larger units moved the 20 dB figures as below. The first column
+is the first release's sign-off run (2026-12-25 16:00 UTC), the second the CI run named in the
+README, both on the extracted core with the feedback network as a schematic, worst over the five
+locked corners.
+
+=============================== ================== ==================
+Row                             first release      with the steps
+=============================== ================== ==================
+gain, dB                        19.75 ff_hot       19.78 ff_hot
+bandwidth, MHz                  24.2 ss_hot        27.4 ss_hot
+pm_dm, deg                      69.6 ff_cold       61.1 ss_cold
+pm_cm, deg                      52.7 ff_hot        52.6 ff_hot
+noise at 1 MHz, nV/rtHz         9.92 ss_hot        9.92 ss_hot
+hd3, dBc                        -94.7 ff_hot       -94.7 ff_hot
+cmrr, dB                        57.4 ss_cold #24   68.4 ff_hot #9
+idd at tt, mA                   1.344              1.344
+pm_dm at the crossings, deg     67.4 ff_cold 12 uA 57.9 sf_cold 12 uA
+=============================== ================== ==================
+
+The differential margin fell by 5 to 10 deg at every corner, most at the cold ones, and the
+bandwidth rose by 10 to 15%. The summing nodes now carry the four tap switches' drains and the
+body capacitance of a string with about four times the first release's resistor area. Together
+with Rf and Ri that capacitance puts a pole in the feedback factor, which peaks the closed loop
+and costs margin, as the figures show. The split between switches and string was not run. The
+larger units halve the ratio mismatch, and the worst CMRR sample at 20 dB rose by 11 dB. The
+least differential margin anywhere is now 57.9 deg at sf -40 C with 12 uA, 2.9 deg above the
+row.
+
+The other steps at the crossings, from the same run, are below (gain, bandwidth, both margins,
+noise at 1 MHz, HD3 at 400 mVpp and 1 MHz, and the DC output CM error, in the units above).
+The 8 dB step has the worst HD3, because each output drives Rf and Ri (3.5 kohm) into the
+source and sources about 130 uA of DC through them, which the CS devices give up. Its CM error
+is largest at sf -40 C with 12 uA, where the OTA inputs sit highest and the tail has the least
+headroom. The 26 dB step has the least bandwidth and, at fs 85 C, a gain 0.035 dB inside its
+row, from the least loop gain of any step at the corner with the least DC gain.
+
+========================== ===== ===== ===== ===== ===== ====== =====
+8 dB                       gain  BW    pm_dm pm_cm noise HD3    CM
+========================== ===== ===== ===== ===== ===== ====== =====
+fs_hot                     7.77  27.2  69.8  76.2  11.93 -65.6  3.8
+sf_cold                    7.86  28.5  76.6  69.3  8.97  -82.5  8.0
+ss_cold_high_supply        7.85  28.9  76.0  82.2  8.99  -83.5  1.4
+ff_hot_low_supply          7.77  28.9  69.2  78.3  11.67 -65.9  4.7
+ss_cold_low_rc             7.85  38.4  70.7  72.7  8.50  -73.0  4.3
+ff_hot_high_rc             7.82  21.2  74.4  81.7  12.28 -77.3  2.7
+sf_cold_bias_high (12 uA)  7.87  33.0  77.1  62.0  8.70  -89.7  16.1
+fs_hot_bias_high (12 uA)   7.80  31.0  70.4  76.0  11.34 -75.2  13.1
+ff_cold_bias_high (12 uA)  7.81  42.1  69.8  78.8  8.46  -78.5  2.2
+ss_hot_bias_low (8 uA)     7.86  18.7  74.5  81.1  12.64 -70.4  0.5
+========================== ===== ===== ===== ===== ===== ====== =====
+
+========================== ===== ===== ===== ===== ===== ====== =====
+14 dB                      gain  BW    pm_dm pm_cm noise HD3    CM
+========================== ===== ===== ===== ===== ===== ====== =====
+fs_hot                     13.78 28.0  68.8  66.0  10.49 -84.0  2.8
+sf_cold                    13.88 32.4  69.8  70.2  7.97  -96.0  4.0
+ss_cold_high_supply        13.87 32.3  69.3  75.6  8.00  -97.4  1.9
+ff_hot_low_supply          13.80 29.7  68.2  68.4  10.27 -84.2  2.5
+ss_cold_low_rc             13.87 41.0  67.3  66.7  7.51  -90.2  3.1
+ff_hot_high_rc             13.83 23.2  70.1  74.3  10.88 -91.6  4.2
+sf_cold_bias_high (12 uA)  13.88 37.7  68.4  66.9  7.73  -101.5 8.5
+fs_hot_bias_high (12 uA)   13.80 32.6  67.3  66.1  10.01 -90.3  12.5
+ff_cold_bias_high (12 uA)  13.83 44.2  65.9  70.3  7.48  -95.8  3.0
+ss_hot_bias_low (8 uA)     13.88 20.4  71.2  74.0  11.17 -85.3  1.5
+========================== ===== ===== ===== ===== ===== ====== =====
+
+========================== ===== ===== ===== ===== ===== ====== =====
+26 dB                      gain  BW    pm_dm pm_cm noise HD3    CM
+========================== ===== ===== ===== ===== ===== ====== =====
+fs_hot                     25.56 13.5  75.5  52.0  9.45  -93.0  2.6
+sf_cold                    25.86 19.8  67.3  64.5  7.22  -101.9 2.4
+ss_cold_high_supply        25.85 19.7  67.0  64.0  7.25  -104.5 2.3
+ff_hot_low_supply          25.73 14.6  73.7  53.9  9.22  -94.1  1.2
+ss_cold_low_rc             25.84 21.6  70.3  54.6  6.76  -100.1 2.4
+ff_hot_high_rc             25.76 13.0  71.1  62.2  9.83  -98.3  5.2
+sf_cold_bias_high (12 uA)  25.87 24.0  64.1  65.1  7.02  -104.8 5.6
+fs_hot_bias_high (12 uA)   25.58 16.4  73.3  53.1  9.04  -95.1  12.6
+ff_cold_bias_high (12 uA)  25.82 23.9  68.9  56.5  6.74  -105.0 3.5
+ss_hot_bias_low (8 uA)     25.82 11.1  72.6  61.6  10.06 -93.3  2.4
+========================== ===== ===== ===== ===== ===== ====== =====
+
+The mode benches run lesta_ctrl in d_cosim with the whole circuit at the five locked corners.
+Between them they make all twelve changes of code under a 1 MHz tone. The largest gain error
+from 2 us after a change is 0.32 dB (ff_hot), the largest CM deviation from 1 us after a change
+3.2 mV (ff_hot), and the switch gates match the code table at the end of every window.
 
 Output common mode over mismatch
 --------------------------------

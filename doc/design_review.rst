@@ -453,15 +453,17 @@ signoff/lesta_crossings.toml.
      - The mode bench runs 4 of the 12 transitions and never 2-0 or 3-0, which close both legs
        on one clock. It reads the gain and CM only, so swapped leg gates would pass it.
      - serious
-     - None yet. The logic's testbench checks every ordered pair against the code table.
-     - Pending row mode_all_transitions.
+     - benches/mode_all.sp runs the other eight changes (2, 1, 3, 2, 0, 3, 0, 1, 2) and reads
+       every switch gate back at the end of each window. A scratch run at tt with cca and ccb
+       swapped at the bridges, not kept, gave two gate errors and the same gain error.
+     - mode_all_gain, mode_all_cm and mode_all_gates.
    * - G4
      - The open leg's discharge PMOS may be nearly off at sf -40 C, so the leg's charge is
        undefined when it closes.
      - minor
-     - None yet. The CM deviation after 3-1 and 1-0 (each closing a leg) is within the row at
-       the locked corners.
-     - mode_cm; sf -40 C is not run by the mode bench.
+     - None yet. After every change that closes a leg, 2-0 and 3-0 among them, the CM
+       deviation from 1 us on is at most 3.25 mV at the locked corners.
+     - mode_cm and mode_all_cm; sf -40 C is in the pending row mode_at_crossings.
    * - G5
      - At 8 dB with 8 uA of bias the CS devices keep about 38 uA at the signal peak.
      - serious
