@@ -56,21 +56,9 @@ op
 let gate_level = v(vdd)
 set gate = "$&gate_level"
 
-* run each gain step as the control logic holds it once settled
+* run each gain step
 foreach step 8 14 20 26
-  alter vtap8 dc = 0
-  alter vtap14 dc = 0
-  alter vtap20 dc = 0
-  alter vtap26 dc = 0
-  alter vtap$step dc = $gate
-  alter vcca dc = 0
-  alter vccb dc = 0
-  if $step < 20
-    alter vcca dc = $gate
-  end
-  if $step = 8
-    alter vccb dc = $gate
-  end
+  source $ROOT/benches/gain_step.ngs
 
   * size the tone for 400 mVpp differential out
   ac lin 1 1meg 1meg

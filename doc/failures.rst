@@ -272,3 +272,21 @@ read failed and the run stopped (first runs at tt on 2026-12-25). A save list in
 stopped its .noise in the same way.
 
 Fix: every deck that reads the level saves vdd, and the noise deck has no save list.
+
+The string's planted fault no longer applied
+--------------------------------------------
+
+The first CI run of the gain steps (2026-12-25, clean clone) ended in SIGNOFF FAIL on the faults
+check of signoff/lesta.toml: the patch rf_nine_units was written against the first release's
+two ten-unit strings, and both its hunks were rejected by the tapped string.
+
+Fix: the patch now cuts the segment between the 14 and 20 dB taps to four units a side, the same
+miscount of Rf at 20 dB (nine units), and the row function_tt still catches it.
+
+A comparison read as an output redirect
+---------------------------------------
+
+The first cut of the mode_all deck compared each switch gate with half the supply inside a
+``let`` with ``>``, which ngspice's control language takes as an output redirect, so the run
+stopped with "ambiguous output redirect" (tt, 2026-12-25). Fix: the deck uses ``gt``, ``lt``,
+``eq`` and ``ne``.

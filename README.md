@@ -91,7 +91,7 @@ the logic are these.
 The noise at 1 MHz at 20 dB is 8.69 nV/√Hz at tt, 7.55 at ss_cold, 9.92 at ss_hot, 7.26 at
 ff_cold and 9.53 at ff_hot, so the stretch row (10 nV/√Hz) is met at every locked corner, by
 0.08 at ss_hot. The OTA's open-loop HD3 at 400 mVpp, which gates nothing, is printed by `make`
-at tt (−83.7 dBc). The committed [datasheet](doc/datasheet.rst) is still the first release's,
+at tt (−83.7 dBc on the schematic core, `make` of 2026-12-25). The committed [datasheet](doc/datasheet.rst) is still the first release's,
 from its sign-off run of 2026-12-25 16:00 UTC, at 20 dB with the least, typical and greatest
 figure of every row and the model beside the transistors. It is refreshed when it covers the
 steps (signoff/pending, datasheet_over_steps); `make test` writes the current run's into
@@ -195,7 +195,7 @@ and in doc/design_notes.rst.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb, lesta_ccsw and the top lesta |
-| benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
+| benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
 | rtl/ | lesta_ctrl.sv, the gain-step control logic (synthesisable SystemVerilog) |
 | layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias and lesta_core, and draw.tcl, their few shared procedures |
 | model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
