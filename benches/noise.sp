@@ -48,18 +48,19 @@ let gate_level = v(vdd)
 set gate = "$&gate_level"
 
 * run each gain step
-* Each noise run leaves a spectrum plot and an integral plot, so the spectra are noise1,
-* noise3, noise5 and noise7.
-set spectrum_index = 1
 foreach step 8 14 20 26
   source $ROOT/benches/gain_step.ngs
 
   * sweep the input-referred density
   * 20 points a decade from 1 kHz puts a point exactly on 1 MHz.
   noise v(outp,outn) vdiff dec 20 1k 3meg
-  setplot noise$spectrum_index
-  let next_index = $spectrum_index + 2
-  set spectrum_index = "$&next_index"
+
+  * take this run's spectrum
+  * The run leaves its integral as the current plot and its spectrum just before it. The
+  * spectrum's vectors are read by name, and the integral has none of them, so a plot
+  * taken in the wrong order stops the run rather than mixing the steps up.
+  setplot previous
+  echo "step $step spectrum from $curplot ($curplotname)"
   let points = length(frequency)
   let floor = inoise_spectrum[points - 1]
   let density = 0
