@@ -7,8 +7,10 @@ BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode mode_all logic 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # blocks before the core, which places them as subcells
 LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core
+# crossings whose mode changes run outside CI
+MODE_CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc,sf_cold_bias_high,ff_cold_bias_high,ss_hot_bias_low
 
-.PHONY: all typical test unit layout picture noise-split signoff datasheet clean
+.PHONY: all typical test unit layout picture noise-split signoff mode-crossings datasheet clean
 
 all: typical
 
@@ -42,16 +44,29 @@ picture: layout
 noise-split:
 	$(PYTHON) scripts/noise_split.py
 
-# sign off every configuration
+# sign off every configuration, side by side
+# Each run keeps its own log; the logs are printed in turn once every run has ended, so
+# the cores that one configuration leaves idle serve the others.
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
+	  ( $(SIGNOFF) run $$config >build/signoff-$$name.log 2>&1; echo $$? >build/signoff-$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; failed=1; }; \
+	done; exit $$failed
 	@echo "== noise at 1 MHz on the extracted core, nV/rtHz (stretch row: at most 10)"
 	@awk -F, '$$1 == "noise" {print $$2, $$3; n++} END {exit n ? 0 : 1}' build/signoff/lesta/spec/values.csv \
 	  || { echo "no noise figures in build/signoff/lesta/spec/values.csv"; exit 1; }
+
+# run both mode benches at the crossings that signoff/lesta_crossings.toml leaves out
+mode-crossings: layout
+	$(SIGNOFF) sim signoff/lesta_crossings.toml mode mode_all --out build/mode-crossings \
+	  --corner $(MODE_CROSSINGS)
 
 # refresh doc/datasheet.rst and its curves from the last run of signoff/lesta.toml
 datasheet:

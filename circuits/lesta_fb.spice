@@ -60,16 +60,17 @@ xrfn22 fd8n fd9n vss lesta_unit
 xrfn23 fd9n t26n vss lesta_unit
 
 * tap switches, lvt NMOS at L = 0.15
-* Widths follow each tap's Rf, so Ron is about 1% of Rf at ss_hot and 1.62 V (24 ohm for
-* 8 dB), +0.08 dB. The narrow side faces the summing node, which must stay light.
+* Each is sized for Ron within 1% of its Rf at ss_hot and 1.62 V (24, 47, 86 and 165 ohm),
+* no wider: the open switches' drains cost the 20 dB loop 2.3 deg at sf -40 C. The narrow
+* side faces the summing node.
 xs8p xp tap8 t8p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 xs8n xn tap8 t8n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-xs14p xp tap14 t14p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xs14n xn tap14 t14n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xs20p xp tap20 t20p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xs20n xn tap20 t20n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xs26p xp tap26 t26p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xs26n xn tap26 t26n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xs14p xp tap14 t14p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xs14n xn tap14 t14n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xs20p xp tap20 t20p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xs20n xn tap20 t20n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xs26p xp tap26 t26p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xs26n xn tap26 t26n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * estimated wire loads
 cw_inp inp vss 10f
