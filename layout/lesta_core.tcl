@@ -9,7 +9,7 @@ set t0 [::tcl::clock::milliseconds]
 # down the axis from the CMFB into the controlled loads.
 set y_bias 8.0
 set y_cmfb -164.49
-set y_stage2 -219.69
+set y_stage2 -226.495
 draw::block xbias lesta_bias 0 $y_bias
 draw::block xstage1 lesta_stage1 0 0
 draw::block xcmfb lesta_cmfb 0 $y_cmfb
@@ -53,7 +53,7 @@ route [pin $stage1 xn] [pin $bias xn] 3.5
 
 # Route vbp to stage 1 and down the left channel to stage 2
 route [pin $stage1 vbp] [pin $bias vbp] 1.5
-route_side [pin $bias vbp] [pin $stage2 vbp] -61.0 1.5 -224.0
+route_side [pin $bias vbp] [pin $stage2 vbp] -61.0 1.5 -230.8
 
 # Route vbl down the left channel to the fixed loads
 route_side [pin $bias vbl] [pin $stage1 vbl] -63.0 5.5 -124.0
@@ -75,7 +75,7 @@ puts "lesta_core: signals routed"
 set strap 3.0
 set x_vdd -71.0
 set x_vss 71.0
-set y_low -226.0
+set y_low -232.8
 set y_high 81.0
 draw::rect m4 [expr {$x_vdd - $strap / 2}] $y_low [expr {$x_vdd + $strap / 2}] $y_high
 draw::rect m4 [expr {$x_vss - $strap / 2}] $y_low [expr {$x_vss + $strap / 2}] $y_high

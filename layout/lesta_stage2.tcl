@@ -28,20 +28,23 @@ proc cy {r} {draw::cy $r}
 set yn 13.4           ;# base of the NMOS array, the resistors and the MIMs
 set u_nmos 2.2
 set u_trunk_in 1.2    ;# d1p / d1n
-set u_trunk_out 20.8  ;# outp / outn, 1.2 wide
-set u_res 22.0
-set u_cap 27.6
+set u_trunk_out 22.4  ;# outp / outn, 1.2 wide
+set u_res 23.6
+set u_cap 29.2
 set rail 1.2
+set pitch_p 15.7      ;# PMOS unit, guard rings shared
+set pitch_x 4.7       ;# NMOS unit, guard rings shared
+set pitch_y 8.76
 
 # Place PMOS sources, three units a side
 # The two inner units share their guard ring on the axis, like the units of one side.
 set pnames {a b c}
 for {set i 0} {$i < 3} {incr i} {
     set n [lindex $pnames $i]
-    mirror_dev xm9$n xm10$n sky130_fd_pr__pfet_01v8 [expr {$i * 19.2}] 0 \
-        w 10.215 l 1 nf 14 topc 1 botc 0 viagb 90
+    mirror_dev xm9$n xm10$n sky130_fd_pr__pfet_01v8 [expr {$i * $pitch_p}] 0 \
+        w 10.215 l 0.75 nf 14 topc 1 botc 0 viagb 90
 }
-set edge [lindex [draw::bbox xm10c] 2]
+set edge_pmos [lindex [draw::bbox xm10c] 2]
 
 # Place common-source devices, 4 x 4 units a side
 # Neighbouring units overlap on their guard rings. viagb 90 keeps the ring contacts of two
@@ -50,8 +53,8 @@ set letters {a b c d e f g h i j k l m n o p}
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set n [lindex $letters [expr {$r * 4 + $c}]]
-        mirror_dev xm7$n xm8$n sky130_fd_pr__nfet_01v8_lvt [expr {$u_nmos + $c * 4.3}] \
-            [expr {$yn + $r * 6.26}] w 5 l 0.5 nf 4 topc 1 botc 0 viagb 90
+        mirror_dev xm7$n xm8$n sky130_fd_pr__nfet_01v8_lvt [expr {$u_nmos + $c * $pitch_x}] \
+            [expr {$yn + $r * $pitch_y}] w 7.5 l 0.6 nf 4 topc 1 botc 0 viagb 90
     }
 }
 
@@ -64,7 +67,8 @@ draw::dev xcc2 sky130_fd_pr__cap_mim_m3_1 $u_cap $yn w 28.1 l 28.1
 lassign [draw::bbox xcc2] -> -> cx2 cy2
 select cell xcc2; sideways; select clear
 draw::dev xcc1 sky130_fd_pr__cap_mim_m3_1 [expr {-$cx2}] $yn w 28.1 l 28.1
-set ytop $cy2
+set edge [expr {max($edge_pmos, $cx2)}]
+set ytop [expr {max($cy2, [lindex [draw::bbox xm8p] 3])}]
 puts "lesta_stage2: [llength [cellname list childinst lesta_stage2]] devices placed"
 
 # Draw supply rails
@@ -104,10 +108,10 @@ draw::rect m2 -0.4 [expr {-$rail + 0.115}] 0.4 [expr {$gyc + 0.2}]
 
 # Wire the NMOS array row by row
 for {set r 0} {$r < 4} {incr r} {
-    set y0 [expr {$yn + $r * 6.26}]
+    set y0 [expr {$yn + $r * $pitch_y}]
     set row {}
     for {set c 0} {$c < 4} {incr c} {lappend row xm7[lindex $letters [expr {$r * 4 + $c}]]}
-    set ydrain [expr {$y0 + 2.975}]
+    set ydrain [expr {$y0 + 4.225}]
     foreach inst $row {
         set T [draw::mos $inst]
         set sd [dict get $T sd]
@@ -127,10 +131,12 @@ for {set r 0} {$r < 4} {incr r} {
     set gyc [expr {($gy1 + $gy2) / 2.0}]
 
     # join gates and take them to the d1p trunk (row 0 also feeds the resistor)
+    # The resistor's top terminal sits below row 0's gate contacts, so carry it up in metal1.
     set x_gate_out [lindex [dict get $last gtop] 0 0]
     if {$r == 0} {
-        set rtop [lindex [draw::pieces xrz1 m1] 2]
-        set x_gate_out [expr {[lindex $rtop 2] - 0.4}]
+        lassign [lindex [draw::pieces xrz1 m1] 2] rx1 ry1 rx2 ry2
+        set x_gate_out [expr {$rx2 - 0.4}]
+        mirror_rect m1 $rx1 $ry2 $rx2 $gy2
     }
     mirror_rect m1 $x_gate_out $gy1 [expr {-$u_trunk_in}] $gy2
     mirror_via m1 m2 [expr {-$u_trunk_in}] $gyc
@@ -148,7 +154,7 @@ for {set r 0} {$r < 4} {incr r} {
 }
 
 # Draw vertical trunks: vss on the axis, d1p/d1n beside it, outp/outn between array and resistor
-mirror_rect m1 -0.3 $yn 0 [expr {$yn + 3 * 6.26 + 0.115}]
+mirror_rect m1 -0.3 $yn 0 [expr {$yn + 3 * $pitch_y + 0.115}]
 mirror_rect m2 [expr {-$u_trunk_in - 0.4}] $y_d1_low [expr {-$u_trunk_in + 0.4}] $ytop
 mirror_rect m2 [expr {-$u_trunk_out - 0.6}] [expr {$ybus - 0.5}] [expr {-$u_trunk_out + 0.6}] $y_drain_top
 
