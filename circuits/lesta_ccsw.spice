@@ -28,17 +28,44 @@ xsan d1n cca kan vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=2 ad=2.9 as=5.8 
 xsbp d1p ccb kbp vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsbn d1n ccb kbn vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* discharge switches across the capacitors
-* On while the leg is open (Vsg about 0.9 V), so an open leg neither floats nor carries a
-* stale charge into the stage-1 node when it closes again.
-xdap map cca outp vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdan man cca outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp mbp ccb outp vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn mbn ccb outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* charge-cancelling dummies, half a series switch
+* Each takes back the half of its switch's channel charge that lands on d1 at an edge. They
+* halve the common-mode jump when both legs open at tt (28 to 14 mV), where a smaller switch
+* would need its resistance taken out of the nulling resistor and still inject.
+xqap d1p open_a d1p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqan d1n open_a d1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqbp d1p open_b d1p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqbn d1n open_b d1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* hold level, one stage-2 unit as a diode
+* 75 kohm from vdd gives about 17 uA, near the CS units' current density, so h follows
+* Vgs2 over process and temperature and an open leg carries its closed-state charge.
+xrh vdd h vss sky130_fd_pr__res_high_po_0p69 l=158
+xmh h h vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* hold switches from k to h, 70 kohm at tt
+* 36 kohm at ff -40 C 1.98 V to 140 kohm at ss 85 C 1.62 V. Kept high on purpose: an open leg
+* then loads the output lightly, and the overlap with the series switch at a closing joins
+* d1 to h only through this resistance.
+xhap kap open_a h vss sky130_fd_pr__nfet_01v8_lvt l=5 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhan kan open_a h vss sky130_fd_pr__nfet_01v8_lvt l=5 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbp kbp open_b h vss sky130_fd_pr__nfet_01v8_lvt l=5 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbn kbn open_b h vss sky130_fd_pr__nfet_01v8_lvt l=5 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* leg complements
+* A few times minimum width, so the dummies' edge trails the switches' by well under a
+* nanosecond; at minimum size d1 dips for 1 ns before the dummy takes its charge back.
+xpia open_a cca vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnia open_a cca vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpib open_b ccb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnib open_b ccb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * estimated wire loads
 cw_map map vss 5f
 cw_man man vss 5f
 cw_mbp mbp vss 5f
 cw_mbn mbn vss 5f
+cw_h h vss 5f
+cw_open_a open_a vss 5f
+cw_open_b open_b vss 5f
 .ends lesta_ccsw
