@@ -67,7 +67,7 @@ if length(time) = 6001
   * take the fundamental of each tone period
   * The logic acts at 6, 12, 18 and 24 us (points 1200, 2400, 3600 and 4800). The gain
   * is read over four periods from 2 us after each change, the common mode over five
-  * from 1 us.
+  * from 1 us, and the first microsecond against the tone and common mode settled there.
   let omega = 2 * pi * 1meg
   let source = v(inp_source) - v(inn_source)
   let output = v(outp) - v(outn)
@@ -81,6 +81,8 @@ if length(time) = 6001
 
   let mode_gain_err_db = 0
   let mode_cm_dev_mv = 0
+  let mode_cm_first_mv = 0
+  let mode_diff_first_mv = 0
   let window = 0
   foreach step 26 14 8 20
     let change = changes[window]
@@ -102,21 +104,49 @@ if length(time) = 6001
     let last = change + 1199
     let step_cm_dev_mv = 1000 * vecmax(abs(cm[first,last] - cm_settled))
 
+    * fit the settled tone over the gain windows
+    * Over whole periods on the grid the offset, sin and cos terms are orthogonal, so each
+    * coefficient is a plain average.
+    let fit_first = change + 400
+    let fit_last = change + 1199
+    let fit_offset = mean(output[fit_first,fit_last])
+    let fit_sin = 2 * mean(output_sin[fit_first,fit_last])
+    let fit_cos = 2 * mean(output_cos[fit_first,fit_last])
+    let cm_final = mean(cm[fit_first,fit_last])
+
+    * compare the first microsecond with it
+    let early_first = change
+    let early_last = change + 199
+    let phase = omega * time[early_first,early_last]
+    let tone = fit_offset + fit_sin * sin(phase) + fit_cos * cos(phase)
+    let step_diff_first_mv = 1000 * vecmax(abs(output[early_first,early_last] - tone))
+    let step_cm_first_mv = 1000 * vecmax(abs(cm[early_first,early_last] - cm_final))
+
     echo "step{$step}_gain_err_db = $&step_gain_err_db"
     echo "step{$step}_cm_dev_mv = $&step_cm_dev_mv"
+    echo "step{$step}_cm_first_mv = $&step_cm_first_mv"
+    echo "step{$step}_diff_first_mv = $&step_diff_first_mv"
     if abs(step_gain_err_db) > mode_gain_err_db
       let mode_gain_err_db = abs(step_gain_err_db)
     end
     if step_cm_dev_mv > mode_cm_dev_mv
       let mode_cm_dev_mv = step_cm_dev_mv
     end
+    if step_cm_first_mv > mode_cm_first_mv
+      let mode_cm_first_mv = step_cm_first_mv
+    end
+    if step_diff_first_mv > mode_diff_first_mv
+      let mode_diff_first_mv = step_diff_first_mv
+    end
     let window = window + 1
   end
-  print mode_gain_err_db mode_cm_dev_mv
+  print mode_gain_err_db mode_cm_dev_mv mode_cm_first_mv mode_diff_first_mv
 else
   echo "the output is not on the 5 ns grid"
   echo "mode_gain_err_db = failed"
   echo "mode_cm_dev_mv = failed"
+  echo "mode_cm_first_mv = failed"
+  echo "mode_diff_first_mv = failed"
 end
 .endc
 

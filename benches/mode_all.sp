@@ -78,6 +78,8 @@ if length(time) = 10801
 
   let mode_all_gain_err_db = 0
   let mode_all_cm_dev_mv = 0
+  let mode_all_cm_first_mv = 0
+  let mode_all_diff_first_mv = 0
   let gate_errors = 0
   let window = 0
   foreach move 2to1 1to3 3to2 2to0 0to3 3to0 0to1 1to2
@@ -105,6 +107,24 @@ if length(time) = 10801
     let last = change + 1199
     let move_cm_dev_mv = 1000 * vecmax(abs(cm[first,last] - cm_settled))
 
+    * fit the settled tone over the gain windows
+    * Over whole periods on the grid the offset, sin and cos terms are orthogonal, so each
+    * coefficient is a plain average.
+    let fit_first = change + 400
+    let fit_last = change + 1199
+    let fit_offset = mean(output[fit_first,fit_last])
+    let fit_sin = 2 * mean(output_sin[fit_first,fit_last])
+    let fit_cos = 2 * mean(output_cos[fit_first,fit_last])
+    let cm_final = mean(cm[fit_first,fit_last])
+
+    * compare the first microsecond with it
+    let early_first = change
+    let early_last = change + 199
+    let phase = omega * time[early_first,early_last]
+    let tone = fit_offset + fit_sin * sin(phase) + fit_cos * cos(phase)
+    let move_diff_first_mv = 1000 * vecmax(abs(output[early_first,early_last] - tone))
+    let move_cm_first_mv = 1000 * vecmax(abs(cm[early_first,early_last] - cm_final))
+
     * read the switch gates back at the end of the window
     * Exactly the step's tap is high, cca at 14 and 8 dB, ccb at 8 dB.
     let high = v(vdd)[last] / 2
@@ -120,19 +140,29 @@ if length(time) = 10801
 
     echo "move{$move}_gain_err_db = $&move_gain_err_db"
     echo "move{$move}_cm_dev_mv = $&move_cm_dev_mv"
+    echo "move{$move}_cm_first_mv = $&move_cm_first_mv"
+    echo "move{$move}_diff_first_mv = $&move_diff_first_mv"
     if abs(move_gain_err_db) > mode_all_gain_err_db
       let mode_all_gain_err_db = abs(move_gain_err_db)
     end
     if move_cm_dev_mv > mode_all_cm_dev_mv
       let mode_all_cm_dev_mv = move_cm_dev_mv
     end
+    if move_cm_first_mv > mode_all_cm_first_mv
+      let mode_all_cm_first_mv = move_cm_first_mv
+    end
+    if move_diff_first_mv > mode_all_diff_first_mv
+      let mode_all_diff_first_mv = move_diff_first_mv
+    end
     let window = window + 1
   end
-  print mode_all_gain_err_db mode_all_cm_dev_mv gate_errors
+  print mode_all_gain_err_db mode_all_cm_dev_mv mode_all_cm_first_mv mode_all_diff_first_mv gate_errors
 else
   echo "the output is not on the 5 ns grid"
   echo "mode_all_gain_err_db = failed"
   echo "mode_all_cm_dev_mv = failed"
+  echo "mode_all_cm_first_mv = failed"
+  echo "mode_all_diff_first_mv = failed"
   echo "gate_errors = failed"
 end
 .endc
