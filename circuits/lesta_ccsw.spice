@@ -29,9 +29,9 @@ xsbp d1p ccb kbp vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=2 ad=2.9 as=5.8 
 xsbn d1n ccb kbn vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * charge-cancelling dummies, half a series switch
-* Each takes back the half of its switch's channel charge that lands on d1 at an edge. They
-* halve the common-mode jump when both legs open at tt (28 to 14 mV), where a smaller switch
-* would need its resistance taken out of the nulling resistor and still inject.
+* Each takes back the half of its switch's channel charge that lands on d1 at an edge, which
+* halves the common-mode jump when both legs open at tt (28 to 14 mV). A smaller switch would
+* still inject, and its resistance would have to come out of the nulling resistor.
 xqap d1p open_a d1p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqan d1n open_a d1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqbp d1p open_b d1p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
