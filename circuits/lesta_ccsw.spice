@@ -38,10 +38,11 @@ xqbp d1p open_b d1p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2
 xqbn d1n open_b d1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold level, one stage-2 unit as a diode
-* 75 kohm from vdd gives about 17 uA, near the CS units' current density, so h follows
-* Vgs2 over process and temperature and an open leg carries its closed-state charge.
-xrh vdd h vss sky130_fd_pr__res_high_po_0p69 l=158
-xmh h h vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 57 kohm from vdd gives about 22 uA, near the CS units' current density, so h follows
+* Vgs2 over process and temperature and an open leg carries its closed-state charge. The
+* resistor's feed leaves h 20 mV below d1 at ss 85 C and 12 mV above it at ff -40 C (20 dB).
+xrh vdd h vss sky130_fd_pr__res_high_po_0p69 l=120
+xmh h h vss vss sky130_fd_pr__nfet_01v8_lvt l=0.6 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
 * hold switches from k to h, 70 kohm at tt
 * 36 kohm at ff -40 C 1.98 V to 140 kohm at ss 85 C 1.62 V. Kept high on purpose: an open leg
