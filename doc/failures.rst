@@ -223,6 +223,12 @@ schematics.
   The core's placement helper finds the new instance by name instead.
 - The bias block's schematic changed (the replica pair's gates) while its layout was drawn, and
   its first LVS failed on the two new ports. The script was redrawn for the new ports.
+- The resized stage-2 units (7.5 um fingers) lifted the first row's gate contacts 2.5 um above
+  the nulling resistor's top terminal, which the d1p gate line had overlapped. A metal1 strip
+  now carries the terminal up to the gate line.
+- The resized stage 2 grew 6.8 um upward, so the core's d1p and d1n route at y = -172 um ran
+  over the common-source array. The core script moves stage 2 down by 6.805 um and the supply
+  straps with it, which restores the old clearance.
 
 The model's output-stage distortion from a DC sweep
 ----------------------------------------------------
@@ -290,3 +296,80 @@ The first cut of the mode_all deck compared each switch gate with half the suppl
 ``let`` with ``>``, which ngspice's control language takes as an output redirect, so the run
 stopped with "ambiguous output redirect" (tt, 2026-12-25). Fix: the deck uses ``gt``, ``lt``,
 ``eq`` and ``ne``.
+
+Output common mode that drifts with the bias current
+----------------------------------------------------
+
+With 12 uA of bias the static output CM error reached -16 mV at 8 dB, sf -40 C, and -12.5 mV at
+fs 85 C, against at most 8 mV at 10 uA. Operating points of every branch at 10 and 12 uA
+(schematic, scratch decks) showed that the tail, the replica and the fixed loads keep their
+ratios within 0.4%, but the CMFB branch does not: its split tails sit at Vds 0.23 V, close to
+their Vdsat at 12 uA, and lose 0.8% against their diode, and the 1:3 PMOS copy into the vcmfb
+diode loses 1.1%, because its diode's Vsg grows to 0.97 V while the copies stay at 0.74 V. The
+CM loop turns that 2% of the controlled current into about 10 mV. Over 30 mismatch samples on
+the extracted core the worst errors were 35 mV (8 dB, sf -40 C, 12 uA) and 22 mV (fs 85 C,
+12 uA), against 20 mV.
+
+Fix: a slow integrating path in the CMFB trims one of the vcmfb diode units until the sense node
+equals vocm, so every ratio error of the main path drops out and the error becomes the slow
+pair's offset. Three sizing attempts on the main path alone, in doc/design_notes.rst, did not
+reach the limit.
+
+The slow pair's gate on the sense node
+--------------------------------------
+
+The first schematic of the slow CMFB path put its pair's gate straight on the sense node. The
+sense node is a pole of the CM loop (20 kohm with the CMFB pair's gate, partly cancelled by the
+bypass capacitors), and 32 um2 more gate there cost 2.8 deg of CM margin at fs 85 C (scratch
+runs, schematic). A 100 kohm resistor in series still cost 2.1 deg.
+
+Fix: about 300 kohm of res_high_po_0p35 between the sense node and the slow pair's gate, which
+brings the cost to 0.7 deg. The slow path needs no bandwidth, so the resistor costs nothing else.
+
+A MOS integrating capacitor wired as a diode
+--------------------------------------------
+
+In the first scratch cut of the slow path, the integrating capacitor was an NMOS with its gate and
+drain both on vslow, so it conducted as a diode, and the slow node sat at 0.48 V with the output
+CM 60 mV high at every corner. Fix: the capacitor is a MIM from vslow to vcmfb, which also ties
+the trimmed unit's gate to vcmfb at the loop's crossover, so the unit stays a diode there.
+
+A standard-threshold mirror that starves the slow pair
+------------------------------------------------------
+
+A pfet_01v8 mirror in the slow path would have kept the pair's drains at equal voltages. At sf
+-40 C and 1.62 V its diode needs 1.19 V, which leaves the pair's drain 10 mV above its source, so
+the slow loop railed and the CM error was +52 mV (scratch run). Fix: a pfet_01v8_lvt mirror,
+which leaves 0.37 V or more, and a systematic offset of -0.5 to -6 mV from the unequal drain
+voltages that is accepted.
+
+The 26 dB tone error at fs 85 C
+-------------------------------
+
+At fs 85 C with vcm_in 0.45 V the 26 dB step's gain at 1 MHz was 0.48 dB below nominal, 0.02 dB
+inside the mode row. The OTA's DC gain there was 448 against 1261 at tt, because the input pair
+kept only 0.31 V of Vsd (Vin_cm + Vsg1 - Vgs2) and its output conductance rose to 86 uS against
+39 uS at tt. A longer pair (L = 1.25 or 1.5 um) gave 1.4 to 2.5 dB more gain but cost 6.5 to
+12.6 deg of differential margin through its gate capacitance (scratch runs).
+
+Fix: stage 2 runs 400 uA a side in units of 30/0.6 um, which lowers Vgs2 and raises gm2. The
+pair keeps 0.33 V, and the tone error at fs 85 C is 0.38 dB on the drawn core.
+
+A charge dump when a Miller leg closes
+--------------------------------------
+
+An open leg was held discharged, so closing it joined a plate at the output's level to the
+stage-1 node about 0.4 V lower. The output CM fell by 165 mV for 0.3 us when cca closed at tt
+(code 3 to 1). Fix: an open leg is held at a copy of the stage-2 gate level through a 70 kohm
+switch, and a half-size dummy on d1, gated by the leg's complement, takes back the series
+switch's channel charge. The first-microsecond CM excursion is at most 19 mV at tt and the fast
+corners and 23 mV at sf -40 C (schematic).
+
+A hold level left behind by the stage-2 resize
+----------------------------------------------
+
+The hold level of the open legs was first a copy of the old stage-2 unit (20/0.5 um) fed with
+17 uA. After stage 2 was resized to 30/0.6 um units at 400 uA, it sat 20 to 23 mV above d1 at
+the fast corners at 20 dB, and the first-microsecond CM excursion reached 27.6 mV at ff 85 C.
+Fix: the hold unit is the new stage-2 unit at about 22 uA, which leaves h within -20 to +12 mV
+of d1 over the locked corners and crossings.
