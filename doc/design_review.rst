@@ -498,3 +498,194 @@ signoff/lesta_crossings.toml.
      - minor
      - None yet.
      - Pending rows logic_planted_fault and datasheet_over_steps.
+
+Findings on the first cut of the gain steps
+-------------------------------------------
+
+The first cut of the gain steps was read as a designer would, and the remaining plan was then
+given with the specification and the project to a fresh reviewer who hunted faults between its
+parts by reading. The fixes below were built before lesta_fb and lesta_ccsw are drawn. Scratch
+figures come from operating points and .ac runs of circuits/lesta.spice on the schematic
+(2026-12-25, not kept); row figures come from the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R2
+     - The rows that judge the logic and the whole circuit with the logic acting stood only in
+       the project's own file.
+     - minor
+     - They are locked: logic_sequence, logic_reset, mode_gain_tt and mode_gain. The project's
+       rows of the same names are gone.
+     - signoff/lesta.limits.toml.
+   * - R3
+     - The DC output CM error grows with the bias current (16.1 mV at 8 dB, sf -40 C, 12 uA
+       without mismatch), and mismatch adds 7 to 9 mV rms, so 30 samples at the 12 uA crossings
+       reach 35 mV against 20.
+     - serious
+     - The branch currents at 10 and 12 uA put the drift in the CMFB branch (doc/failures.rst).
+       A slow integrating path in the CMFB now trims one vcmfb diode unit until the sense node
+       equals vocm (reviewed below, K rows).
+     - step8_cm_error_mismatch and cm_error_mismatch at the two 12 uA crossings;
+       startup_mismatch and its aim.
+   * - R4
+     - pm_dm fell 5 to 10 deg with the taps, and the shares of the switches and the string were
+       not known.
+     - minor
+     - Run at sf -40 C with 12 uA, 20 dB (schematic): the three open switches cost 2.3 deg, the
+       10 kohm of string beyond the closed tap 1.7 deg, the closed switch 0.4 deg. The switches
+       are now sized to their Ron budget (1% of Rf at ss 85 C, 1.62 V): 128, 56, 28 and 14 um.
+     - pm_dm and stepN_pm_dm at every corner and crossing.
+   * - R5
+     - The noise deck found its spectra by plot number.
+     - minor
+     - It takes the plot just before each run's integral and reads its vectors by name, so a
+       plot of the wrong kind stops the run.
+     - noise and stepN_noise.
+   * - R6
+     - A discharged Miller leg dumps C (vout - vd1) into the stage-1 node when it closes: the
+       output CM fell 165 mV for 0.3 us at tt.
+     - serious
+     - An open leg is held at a copy of the stage-2 gate level through a 70 kohm switch gated by
+       the leg's complement, made inside lesta_ccsw; a half-size dummy on d1 takes back the
+       series switch's charge (reviewed below, H rows). The mode benches print the first
+       microsecond's CM and differential excursions.
+     - The figures mode_cm_first_mv and mode_all_cm_first_mv at every corner and crossing run.
+   * - X1
+     - The mode benches at all ten crossings would take CI past its CPU budget.
+     - serious
+     - The mode rows at the crossings run at sf -40 C and at fs 85 C with 10 and 12 uA;
+       ``make mode-crossings`` runs the other seven. The Makefile runs the configurations side
+       by side.
+     - The wall and CPU time that .ci/run prints.
+   * - X2
+     - The 26 dB tone error at fs 85 C was 0.485 dB against the 0.5 dB mode row.
+     - serious
+     - Stage 2 at 400 uA a side in units of 30/0.6 um (doc/failures.rst).
+     - mode_gain at fs_hot and fs_hot_bias_high.
+   * - X3
+     - Placing lesta_fb and lesta_ccsw inside lesta_core's layout would break its LVS and hide
+       their layout keys.
+     - serious
+     - lesta_core.tcl draws the core alone; the two blocks will be leaves with their own
+       configurations when they are drawn.
+     - Pending rows drawn_lesta_fb and drawn_lesta_ccsw.
+   * - X4
+     - A flow that runs only as a command bench leaves the mode benches without its netlist.
+     - serious
+     - Not built yet: the flow is to be a build step before signoff.
+     - Pending row logic_openroad_flow.
+   * - X5
+     - The CM work was planned after drawing, which would redraw the core and the legs.
+     - serious
+     - Done before drawing, with the slow path reviewed first.
+     - This table.
+   * - Y1
+     - A reset stepped through make-before-break may leave every tap open for about 1 ns.
+     - minor
+     - Not run yet at transistor level.
+     - Pending row reset_mid_sequence.
+   * - Y2
+     - Slack rows that join the lock later would clash with project rows of the same names.
+     - minor
+     - The lock's copy replaces the project's rows, as it did for R2.
+     - Pending row logic_openroad_flow.
+   * - Y3
+     - The hold switch to a level near 0.5 V needs an NMOS gated by the leg's complement.
+     - minor
+     - The complements are made inside lesta_ccsw by one inverter a leg, so the block's and the
+       top cell's ports stay as they were.
+     - The mode rows with the logic acting.
+
+Findings on the held Miller legs
+--------------------------------
+
+The hold of R6 changes lesta_ccsw, so it was reviewed against the specification and the changed
+plan alone. The reviewer ran small ngspice decks of a common-source unit, the hold level and the
+series switch, and estimated the output steps by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - H1
+     - The series switches inject 25 to 40 fC each into d1 at every edge, which alone lifts the
+       output CM about 30 mV when both legs open and adds to the closing step at ff 1.98 V.
+     - serious
+     - A half-size dummy on d1 for each series switch, gated by the leg's complement, from
+       inverters a few times minimum size so that the two edges nearly coincide.
+     - mode_cm_first_mv and mode_all_cm_first_mv.
+   * - H2
+     - The hold level follows vdd through its resistor: h - d1 spans -7.5 to +31 mV over the
+       corners and the resistor's spread.
+     - minor
+     - Kept, with the resized stage-2 unit at about 22 uA: -20 to +12 mV at 20 dB. Feeding the
+       level from the stage-2 mirror would need vbp at a new port of the core and of lesta_ccsw.
+     - The same figures.
+   * - H3
+     - Under a tone the open leg's node k carries part of the output swing, so a closing still
+       moves the differential output.
+     - minor
+     - Accepted. The mode benches print the first microsecond's differential excursion; the
+       gain rows read from 2 us.
+     - mode_diff_first_mv and mode_all_diff_first_mv.
+   * - H4
+     - The hold switch's resistance spans 36 to 136 kohm over the corners.
+     - minor
+     - Stated in the circuit's comment. At 36 kohm the two open legs load each output with about
+       20 uS at 1 MHz, within the rows.
+     - hd3 and stepN_hd3 at ff_cold; ac rows.
+
+Findings on the slow CM path
+----------------------------
+
+The slow path of R3 changes the CM loop, so it was reviewed against the specification and the
+changed plan alone. The reviewer ran small ngspice decks of the slow pair with the kit's mismatch
+and of the vcmfb node, and worked the loop by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - K1
+     - The plan's 1.0 deg of CM margin lost at fs 85 C would take the extracted core's 50.9 deg
+       below the 50 deg row.
+     - serious
+     - The slow pair's gate sits behind about 300 kohm, which brings the cost to 0.7 deg on the
+       schematic, and the resized stage 2 adds 1.5 deg there.
+     - pm_cm at every corner, crossing and step; pm_cm_aim.
+   * - K2
+     - The slow pair's offset with 2/2 um devices reaches 20.6 mV in 40 samples at fs 85 C,
+       1.98 V, 12 uA, and its mean moves with the supply.
+     - serious
+     - Pair of 8/4 um and mirror of 8/8 um: sigma 1.3 mV over 30 samples (schematic), mean -0.5
+       to -6 mV, largest at 1.98 V.
+     - cm_error_mismatch, step8_cm_error_mismatch, startup_mismatch and its aim.
+   * - K3
+     - The slow path can only turn its unit down to zero, so it raises the output CM by at most
+       46 mV at 10 uA of bias.
+     - minor
+     - Accepted. The main path's worst error over the samples is -35 mV, within that range.
+     - The same rows.
+   * - K4
+     - The slow path settles with a time constant near 3.8 us at ss 85 C with 8 uA.
+     - minor
+     - Accepted. The mode rows' CM windows see only the main path's step-to-step difference,
+       and the startup bench reads at 20 us.
+     - mode_cm, mode_all_cm and startup at every corner.
