@@ -39,8 +39,8 @@ Findings on the plan
        fast hot corners when stage 2 uses the standard NMOS.
      - serious
      - nfet_01v8_lvt common-source devices. The first cut's 80 um a side at 400 uA gave Vgs2 of
-       0.57 V at ff_hot and 0.30 V of Vsd on the pair. Stage 2 is now 320 um a side at 300 uA
-       (F1).
+       0.57 V at ff_hot and 0.30 V of Vsd on the pair. Stage 2 became 320 um a side at 300 uA
+       (F1), and is now 480 um of 30/0.6 units a side at 400 uA (X2).
      - Rows gain, hd3 and function at ff_hot.
    * - R3
      - No locked corner reaches the worst lvt PMOS corners (sf cold, fs hot).
@@ -83,7 +83,8 @@ Findings on the plan
      - The DC current into the mixer is 28 to 48 uA a side, not 36 to 41 uA.
      - minor
      - The first cut's stage 2 ran 400 uA a side, so the common-source devices kept about
-       350 uA at ff. It now runs 300 uA a side (F1), and the rows hold at both ff corners.
+       350 uA at ff. It ran 300 uA a side after F1 and runs 400 uA again since X2, in wider
+       units; the rows hold at both ff corners.
      - Rows idd and function at ff_cold and ff_hot.
    * - M2
      - The CMFB NMOS pair leaves 25 to 35 mV of tail margin at ss_cold.
@@ -189,8 +190,8 @@ named in the README and in doc/design_notes.rst.
        is Vin_cm + Vsg1 - Vgs2 and the two thresholds move apart there.
      - serious
      - Stage 2 at a lower current density: 16 nfet_01v8_lvt units of 20/0.5 a side at 300 uA,
-       so Vgs2 is about 0.52 V and the pair keeps 0.33 V. The gain there is 19.66 dB and HD3
-       -92.6 dBc on the extracted core.
+       so Vgs2 is about 0.52 V and the pair keeps 0.33 V. The gain there was 19.66 dB and HD3
+       -92.6 dBc on the extracted core. X2 later moved stage 2 to 30/0.6 units at 400 uA.
      - Rows gain, function and hd3 of signoff/lesta_crossings.toml at fs_hot.
    * - F2
      - The stage-1 loads make more noise than the input pair: 33% of the output noise power at
@@ -396,8 +397,9 @@ signoff/lesta_crossings.toml.
        node through its nulling resistor, and an NMOS short between two nodes near 0.9 V does
        not turn on at ss_cold.
      - serious
-     - A series nfet_01v8_lvt at the stage-1 end opens the leg (its source at d1), and a
-       pfet_01v8_lvt across the capacitor holds it discharged while the leg is open.
+     - A series nfet_01v8_lvt at the stage-1 end opens the leg (its source at d1). The first cut
+       held an open leg discharged with a pfet_01v8_lvt across its capacitor; R6 replaced it
+       with a hold at the stage-2 gate level.
      - The 20 dB rows with both legs open, the mode rows.
    * - S3
      - More gm1 for the 26 dB bandwidth costs the output CM over mismatch and the tail's
@@ -445,10 +447,10 @@ signoff/lesta_crossings.toml.
      - At 8 dB the OTA inputs sit highest, so the tail may leave saturation at sf -40 C and the
        CMFB absorbs the lost current as an output CM error.
      - serious
-     - None yet. The DC CM error at 8 dB is 16.1 mV at sf -40 C with 12 uA of bias (6.3 mV at
-       20 dB), without mismatch. Widening the tail and its replica is left to the sizing pass
-       before the blocks are drawn.
-     - step8_cm_error at the crossings; over mismatch, the pending row cm_error_8db_mismatch.
+     - The DC CM error at 8 dB was 16.1 mV at sf -40 C with 12 uA of bias (6.3 mV at 20 dB),
+       without mismatch. The tail and replica track within 0.4% there; the drift is in the
+       CMFB branch, and the slow CM path (R3) removes it.
+     - step8_cm_error at the crossings; step8_cm_error_mismatch over 30 samples.
    * - G3
      - The mode bench runs 4 of the 12 transitions and never 2-0 or 3-0, which close both legs
        on one clock. It reads the gain and CM only, so swapped leg gates would pass it.
@@ -461,9 +463,9 @@ signoff/lesta_crossings.toml.
      - The open leg's discharge PMOS may be nearly off at sf -40 C, so the leg's charge is
        undefined when it closes.
      - minor
-     - None yet. After every change that closes a leg, 2-0 and 3-0 among them, the CM
-       deviation from 1 us on is at most 3.25 mV at the locked corners.
-     - mode_cm and mode_all_cm; sf -40 C is in the pending row mode_at_crossings.
+     - The discharge PMOS is gone (R6). The hold switches are NMOS gated at vdd from the
+       legs' complements, and both mode benches run at sf -40 C.
+     - mode_cm and mode_all_cm of signoff/lesta_crossings.toml at sf_cold.
    * - G5
      - At 8 dB with 8 uA of bias the CS devices keep about 38 uA at the signal peak.
      - serious
