@@ -108,8 +108,8 @@ feedback current flows, so the switch's Ron adds to Rf alone and its nonlinearit
 signal swing. The units past the closed tap hang on the summing node and carry no current. At 8
 and 14 dB the loop's feedback factor is larger, so lesta_ccsw adds Miller capacitance to hold
 the crossover near the 20 dB step's. The switches of the legs sit at the stage-1 end, whose
-voltage (about 0.5 V) gives them the most gate drive, and a PMOS across each capacitor keeps an
-open leg discharged.
+voltage (about 0.5 V) gives them the most gate drive. An open leg is held at a copy of the
+stage-2 gate level (below), so closing it moves almost no charge.
 
 The taps, the switches and the larger units moved the 20 dB figures as below. The first column
 is the first release's sign-off run (2026-12-25 16:00 UTC), the second the CI run named in the
@@ -196,6 +196,97 @@ The mode benches run lesta_ctrl in d_cosim with the whole circuit at the five lo
 Between them they make all twelve changes of code under a 1 MHz tone. The largest gain error
 from 2 us after a change is 0.32 dB (ff_hot), the largest CM deviation from 1 us after a change
 3.2 mV (ff_hot), and the switch gates match the code table at the end of every window.
+
+Closing the steps before drawing
+--------------------------------
+
+The figures in this section come from scratch decks of circuits/lesta.spice on the schematic,
+run with the kit's models at the corners named (2026-12-25, not kept), unless a line names a
+signoff run.
+
+**Output common mode at 12 uA.** Operating points of every branch at 10 and 12 uA, at 8 and
+20 dB, show which current stops tracking. The pair current over the replica tail moves by at
+most 0.4% (sf -40 C, 8 dB) and the fixed loads over their diodes by less than 0.1%. The CMFB
+branch moves by 2%: at fs 85 C with 12 uA its split tails lose 0.8% against their diode (Vds
+0.23 V against 0.71 V, near their Vdsat), and the 1:3 PMOS copy loses 1.1% (Vsd 0.74 V against
+the diode's 0.97 V). The CM loop turns that into about 10 mV. The mismatch ranking at sf -40 C
+with 12 uA and 8 dB (30 samples, the kit's mismatch in one block at a time) gives a sigma of
+6.5 mV for the bias and replica block, 6.3 mV for the CMFB, 4.5 mV for stage 1 and nothing for
+stage 2 and the feedback network, so no single block can be mended to reach 20 mV.
+
+Three attempts on the main path alone, each at the two 12 uA crossings over 30 samples:
+
+=============================================== ============ ============= ==============
+Attempt                                         sf -40 C,    fs 85 C,      pm_cm at
+                                                8 dB, worst  8 dB, worst   fs 85 C
+=============================================== ============ ============= ==============
+as built (first cut)                            -39.3 mV     -28.1 mV      55.2 deg
+CMFB tails and their diode twice as wide        -39.0 mV     -23.4 mV      54.6 deg
+CMFB PMOS mirror 1.5 times as wide              -35.0 mV     -20.9 mV      52.5 deg
+both, the mirror twice as wide                  -33.7 mV     -14.2 mV      49.8 deg
+=============================================== ============ ============= ==============
+
+The error is the current that the controlled loads must absorb over the CM loop's
+transconductance, and that transconductance is pinned by the CM crossover (at most 15 MHz) and
+its margin. So the CMFB gained a slow integrating path, reviewed first (doc/design_review.rst,
+K rows): a weak-inversion pair compares the sense node with vocm and integrates on a 1.5 pF MIM
+from vslow to vcmfb, and vslow drives the gate of one of the six vcmfb diode units. Above the
+slow path's crossing near 0.1 MHz the capacitor ties that gate to vcmfb, so the unit is still a
+diode to the CM loop. Below it the pair trims the unit until the sense node equals vocm within
+the pair's own offset. On the schematic the static error is -6 to +0.5 mV at every locked corner
+and crossing, at 8 and 20 dB alike, with a sigma of 1.3 mV over 30 samples. The path costs
+0.7 deg of CM margin at fs 85 C, and the output CM after power-up settles within 0.2 mV of its
+final value by 20 us at ss 85 C with 8 uA.
+
+**CM margin at fs 85 C.** Adding 50 fF to one node at a time (26 dB, schematic) cost 2.5 deg on
+the sense node, 1.9 deg on c2 (the CMFB's vocm-side diode), 0.4 deg on vcmfb or a CMFB source
+and nothing on c1. The sense node (20 kohm with the CMFB pair's gate, partly cancelled by the
+bypass capacitors) and c2 are the poles that cost the margin, and the extracted wiring on them
+takes 4.3 deg more than the schematic. Larger bypass capacitors (up to about 200 fF) gave back
+only 0.3 deg.
+
+**DC gain at the hot fast corners.** At fs 85 C the OTA's DC gain was 448 (tt 1261): the input
+pair keeps only 0.31 V of Vsd there and its output conductance (86 uS) limits stage 1 to a gain
+of 22. The 26 dB tone error at 1 MHz, from .ac at the mode bench's tone, was 0.477 dB.
+
+=============================================== ============ ============ ==============
+Change                                          26 dB error  26 dB error  pm_dm at
+                                                fs 85 C      fs 85 C,     sf -40 C,
+                                                             12 uA        12 uA
+=============================================== ============ ============ ==============
+as built (first cut)                            0.477 dB     0.447 dB     58.1 deg
+input pair at L = 1.25 um (gain 529)            not run      not run      51.6 deg
+input pair at L = 1.5 um (gain 599)             not run      not run      45.5 deg
+common-source units of 30/0.75 um               0.405 dB     0.377 dB     56.6 deg
+stage 2 at 400 uA in 21 units of 20/0.5 um      0.404 dB     0.382 dB     59.3 deg
+stage 2 at 400 uA, units of 30/0.6 um (built)   0.373 dB     0.356 dB     59.3 deg
+stage 2 at 400 uA, units of 40/0.6 um           0.336 dB     0.318 dB     59.4 deg
+=============================================== ============ ============ ==============
+
+Stage 2 now runs 400 uA a side (PMOS sources at L = 0.75 um from the L = 1 um reference) in 16
+common-source units of 30/0.6 um. Vgs2 falls, so the pair keeps 0.33 V at fs 85 C, and gm2 and
+the output pole rise, which also gives 1.2 deg of differential margin. The 40 um units would
+have made the array 40% taller for 0.04 dB more. The drawn core gives 0.380 dB at fs 85 C and
+0.362 dB there with 12 uA (mode bench, extracted core), and the supply current at tt rises from
+1.344 to 1.654 mA.
+
+**Summing-node capacitance.** At sf -40 C with 12 uA and 20 dB (schematic, pm_dm 58.1 deg) the
+three open tap switches cost 2.3 deg, the 10 kohm of string beyond the closed tap 1.7 deg and
+the closed switch 0.4 deg; the replica pair's gates, which also sit on the summing nodes, cost
+3.6 deg. The rest of the 9.3 deg lost against the first release at that crossing comes from the
+larger units along Rf. At ss 85 C and 1.62 V the switches' Ron was 23.7, 40.9, 75.4 and 144.6
+ohm against 1% budgets of 25, 50, 100 and 200 ohm, so the three smaller switches now are 56, 28
+and 14 um (47, 86 and 165 ohm), which gives back 0.1 to 0.2 deg.
+
+**Holding the open legs.** An open leg is held at h, the gate-source voltage of one stage-2
+unit fed with about 22 uA from vdd, through a 70 kohm NMOS (36 to 136 kohm over the corners)
+gated by the leg's complement. Each series switch has a half-size dummy on d1 gated by the
+complement, which takes back the channel charge that the switch leaves on d1 at an edge. At 20
+dB, h sits within -20 mV (ss 85 C) to +12 mV (ff -40 C) of d1. The first-microsecond excursion of
+the output common mode after a change, 165 mV at tt in the first cut, is now at most 12.3 mV at
+tt, 18.9 mV at ff 85 C, 17.1 mV at ff -40 C and 23.2 mV at sf -40 C (schematic, both mode
+benches). The largest are the changes that open or close both legs on one clock next to a tap
+swap, whose own switch charge gives about 12 mV at tt.
 
 Output common mode over mismatch
 --------------------------------
