@@ -10,16 +10,19 @@ harmonic follows HD3 = (Vd/Vov)²/32 (*Notes for the Analog Electronics course*,
 section 7.4.1), where Vd is the pair's peak differential input. The same overdrive sets the
 noise and the tail headroom at the slow, cold corner. A bias block with a replica of one stage-1
 half, whose pair is gated by the summing nodes themselves, sets the fixed loads so that they
-follow the tail. A degenerated CMFB pair holds the output common mode at vocm, and res_high_po
-resistors close the loop.
+follow the tail. A degenerated CMFB pair holds the output common mode at vocm, and a slow
+integrating pair beside it trims one of its diode units until the output common mode equals vocm
+within that pair's own offset, so the ratio errors of every mirror between the tail and the
+loads drop out. Stage 2 runs 400 µA a side. res_high_po resistors close the loop.
 
 The gain is set by where each feedback string meets its summing node. Each string of 20 kΩ runs
 from an output to four taps, and an lvt NMOS switch a tap joins one tap to the summing node, so
 Rf is 2.5, 5, 10 or 20 kΩ. The switch sits at the summing-node end, where no signal current but
 the feedback current flows, and its width follows Rf so that Ron stays near 1% of it. At the
 two lower steps the loop gain would cross over higher, so lesta_ccsw adds Miller legs of 1.3 pF
-(14 and 8 dB) and 2.1 pF (8 dB) beside the core's fixed 1.6 pF. lesta_ctrl changes the step
-make-before-break, one switch action a clock, and resets to 20 dB.
+(14 and 8 dB) and 2.1 pF (8 dB) beside the core's fixed 1.6 pF. An open leg is held at a copy of
+the stage-2 gate level, so closing it moves almost no charge into the stage-1 node. lesta_ctrl
+changes the step make-before-break, one switch action a clock, and resets to 20 dB.
 
 ```
                outn ── 2.5k ─┬─ 2.5k ─┬── 5k ──┬── 10k ──┐   string from outn, 20 kΩ
@@ -139,6 +142,7 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 | `make layout` | draws lesta_core and its four blocks with Magic into build/layout |
 | `make picture` | redraws doc/lesta_core_layout.png from build/layout (KLayout's Python module) |
 | `make noise-split` | prints each block's share of the noise at 1 MHz at the five locked corners |
+| `make mode-crossings` | runs both mode benches on the extracted core at the seven crossings that signoff/lesta_crossings.toml leaves out, into build/mode-crossings |
 | `make datasheet` | refreshes doc/datasheet.rst and its curves in doc/datasheet/ from the last run of signoff/lesta.toml in build/signoff/lesta |
 
 While you design, run one bench at one corner, for example
@@ -164,6 +168,17 @@ lesta, the top cell, has these ports.
 lesta_core also has sensp and sensn, the far ends of the CMFB sense resistors, which the top
 cell ties to the outputs and the loop bench uses to break both loops, and d1p and d1n, the
 stage-1 outputs, where lesta_ccsw's legs end.
+
+lesta_ccsw, the switched Miller legs, has these ports. It makes the legs' complements itself, so
+the logic drives only cca and ccb.
+
+| Port | Use |
+|---|---|
+| outp, outn | the amplifier's outputs, where each leg's capacitor starts |
+| d1p, d1n | the stage-1 outputs, where each leg's series switch ends |
+| cca | leg a (1.3 pF a side), closed at 14 and 8 dB, high (vdd) to close |
+| ccb | leg b (2.1 pF a side), closed at 8 dB, high (vdd) to close |
+| vdd, vss | supply; the hold level draws about 22 µA from vdd |
 
 rtl/lesta_ctrl.sv runs from vdd and has these ports.
 
