@@ -35,12 +35,14 @@ proc extend {sd y} {
     draw::rect m1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-set xl -36.5
-set xr 36.5
+set xl -56.0
+set xr 56.0
+set xmain 36.5
 set nmos sky130_fd_pr__nfet_01v8
 set res sky130_fd_pr__res_high_po_1p41
 
 # rails
+# They span both wings; the vcmfb diodes' vss straps stay on the main section's edge at +-36.5.
 set vss_top 0.0
 set vdd_bot 33.4
 set vdd_top 34.7
@@ -103,6 +105,39 @@ select cell XCS2
 sideways
 lassign [box values] x1
 move e [expr {-$xcap1 - $capw - $x1}]
+select clear
+
+# isolation resistor in the left wing
+# Twelve 25 um segments of the 0.35 um generator, which LVS merges back into 300 um.
+unit XRISO sky130_fd_pr__res_high_po_0p35 -46.25 0 l 25 nx 12 viagb 100
+
+# slow pair, tail and mirror in the right wing
+# Matching is set here. xms2 over xmps2 and xms1 over xmps1 form two columns, 9.2 um apart,
+# mirror images about x = 46.25. Every device has its drain on the left strip, so both halves
+# of each pair carry their current the same way.
+set xslow 46.25
+set xa [expr {$xslow - 4.6}]
+set xb [expr {$xslow + 4.6}]
+set ypair_slow 3.5
+set ymirror 22.0
+unit XMTS $nmos $xslow 0 w 0.65 l 8 nf 1 topc 1 botc 0 viagb 100
+foreach {inst cx} [list XMS2 $xa XMS1 $xb] {
+    unit $inst sky130_fd_pr__nfet_01v8_lvt $cx $ypair_slow w 8 l 4 nf 1 topc 1 botc 0
+}
+foreach {inst cx} [list XMPS2 $xa XMPS1 $xb] {
+    unit $inst sky130_fd_pr__pfet_01v8_lvt $cx $ymirror w 8 l 8 nf 1 guard 0 topc 0 botc 1
+}
+foreach i {XMTS XMS1 XMS2 XMPS1 XMPS2} {set T($i) [draw::mos $i]}
+
+# integrating capacitor over the middle
+# vslow takes the top plate and vcmfb the bottom plate, which shields vslow from the wiring
+# below. Flipped so that vslow leaves on the right over the bottom plate's contact strip, now
+# on the left; capm keeps 1.34 um to the bypass capacitors' metal3 on both sides.
+draw::dev XCINT sky130_fd_pr__cap_mim_m3_1 0 1.4 w 27.4 l 27.4
+select cell XCINT
+sideways
+lassign [box values] x1
+move e [expr {-15.0 - $x1}]
 select clear
 puts "lesta_cmfb: devices placed"
 
@@ -189,15 +224,16 @@ draw::wire m2 0.38 [draw::cx [lindex [dict get $T(XM15A) gbot] 0]] $yb [draw::cx
 # vcmfb diodes and their vss bars
 # Each bar reaches the bottom rail through a metal1 strap on the block edge; without it these
 # sources would meet vss only through the substrate, which LVS refuses.
-foreach {group drn xo} [list {XM16A XM16B XM16C} 0 $xl {XM16D XM16E XM16F} 1 $xr] {
+foreach {group drn xo} [list {XM16A XM16B XM16C} 0 -$xmain {XM16D XM16E XM16F} 1 $xmain] {
+    set diodes [lsearch -all -inline -not -exact $group XM16F]
     foreach i $group {
         set d [lindex [dict get $T($i) sd] $drn]
         set g [lindex [dict get $T($i) gtop] 0]
-        diode $d $g
+        if {$i in $diodes} {diode $d $g}
         extend [lindex [dict get $T($i) sd] [expr {1 - $drn}]] $yx
     }
-    set ga [lindex [dict get $T([lindex $group 0]) gtop] 0]
-    set gc [lindex [dict get $T([lindex $group end]) gtop] 0]
+    set ga [lindex [dict get $T([lindex $diodes 0]) gtop] 0]
+    set gc [lindex [dict get $T([lindex $diodes end]) gtop] 0]
     draw::rect m1 [expr {min([lindex $ga 0], [lindex $gc 0])}] [lindex $ga 1] [expr {max([lindex $ga 2], [lindex $gc 2])}] [lindex $ga 3]
     draw::via m1 m2 [draw::cx $ga] $yvc
     lappend vcx [draw::cx $ga]
@@ -207,6 +243,13 @@ foreach {group drn xo} [list {XM16A XM16B XM16C} 0 $xl {XM16D XM16E XM16F} 1 $xr
     draw::rect m1 [expr {min($xo, $xi)}] [expr {$yx - 0.5}] [expr {max($xo, $xi)}] [lindex $ring 3]
     draw::rect m1 [expr {min($xo, $xs)}] -1.3 [expr {max($xo, $xs)}] [lindex $ring 3]
 }
+
+# xm16f drain onto the vcmfb bar
+# Its gate leaves the bar and goes to vslow, so the drain climbs to the bar in metal2.
+set d16f [lindex [dict get $T(XM16F) sd] 1]
+draw::via m1 m2 [draw::cx $d16f] [draw::cy $d16f]
+draw::wire m2 0.3 [draw::cx $d16f] [draw::cy $d16f] [draw::cx $d16f] $yvc
+lappend vcx [draw::cx $d16f]
 set vcx [lsort -real $vcx]
 draw::wire m2 0.38 [lindex $vcx 0] $yvc [lindex $vcx end] $yvc
 
@@ -273,6 +316,95 @@ draw::port vbc m2 [expr {-$xgap - 0.5}] -1.3 [expr {-$xgap + 0.5}] -0.3 5
 # vcmfb pad
 draw::wire m2 0.4 0 $yvc 0 [expr {$vdd_top - 0.2}]
 draw::port vcmfb m2 -0.5 [expr {$vdd_top - 1.0}] 0.5 $vdd_top 4
+
+# Wiring in the right wing
+# The core's d1n wire crosses this wing in metal2 at x = 46, so the wing's own metal2 keeps
+# off x = 45.4 to 46.6.
+
+# isolation resistor in series
+# From the rightmost top pad (sense) to the leftmost top pad (senseslow).
+set p [lrange [draw::pieces XRISO m1] 1 end]
+for {set j 0} {$j < 11} {incr j} {
+    set end [expr {$j % 2 == 0 ? 0 : 1}]
+    set a [lindex $p [expr {2*$j + $end}]]; set b [lindex $p [expr {2*$j + 2 + $end}]]
+    draw::rect m1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $a 3]
+}
+set riso_sense [lindex $p 23]
+set riso_slow [lindex $p 1]
+
+# sense out to the isolation resistor
+set x [draw::cx $riso_sense]
+set y [draw::cy $riso_sense]
+draw::via m1 m2 $x $y
+draw::wire m2 0.4 [lindex $xsense 0] $ysense $x $ysense $x $y
+
+# senseslow over the vdd rail to xms1
+set ytop 34.0
+set g [lindex [dict get $T(XMS1) gtop] 0]
+draw::via m1 m3 [draw::cx $riso_slow] [draw::cy $riso_slow]
+draw::wire m3 0.3 [draw::cx $riso_slow] [draw::cy $riso_slow] [draw::cx $riso_slow] $ytop \
+    [draw::cx $g] $ytop [draw::cx $g] [draw::cy $g]
+draw::via m1 m3 [draw::cx $g] [draw::cy $g]
+
+# vbc and vocm under the capacitor
+set yvbc3 -1.05
+set yvocm3 0.0
+set g [lindex [dict get $T(XMTS) gtop] 0]
+set xt [expr {$xslow - 2.25}]
+draw::via m2 m3 -$xgap $yvbc3
+draw::wire m3 0.3 -$xgap $yvbc3 $xt $yvbc3 $xt [draw::cy $g]
+draw::via m1 m3 $xt [draw::cy $g]
+set g [lindex [dict get $T(XMS2) gtop] 0]
+draw::via m2 m3 $xgap $yvocm3
+draw::wire m3 0.3 $xgap $yvocm3 [draw::cx $g] $yvocm3 [draw::cx $g] [draw::cy $g]
+draw::via m1 m3 [draw::cx $g] [draw::cy $g]
+
+# slow tail and s3 bus
+set ys3 [expr {$ypair_slow - 0.85}]
+extend [lindex [dict get $T(XMTS) sd] 0] 0
+set d [lindex [dict get $T(XMTS) sd] 1]
+set xj [expr {[lindex $d 2] + 0.5}]
+draw::rect m1 [lindex $d 0] [lindex $d 1] $xj [lindex $d 3]
+draw::rect m1 [expr {$xj - 0.4}] [lindex $d 1] $xj [expr {$ys3 + 0.2}]
+foreach i {XMS2 XMS1} {extend [lindex [dict get $T($i) sd] 1] [expr {$ys3 - 0.2}]}
+draw::rect m1 [lindex [dict get $T(XMS2) sd] 1 0] [expr {$ys3 - 0.2}] [lindex [dict get $T(XMS1) sd] 1 2] [expr {$ys3 + 0.2}]
+
+# mirror well, sources and sa gate bar
+set xw1 [lindex [draw::bbox XMPS2] 0]
+set xw2 [lindex [draw::bbox XMPS1] 2]
+draw::rect nwell $xw1 $ymirror $xw2 [expr {$ytap + 0.7}]
+draw::tap n [expr {$xw1 + 0.27}] $ytap [expr {$xw2 - 0.27}] [expr {$ytap + 0.5}]
+foreach i {XMPS2 XMPS1} {extend [lindex [dict get $T($i) sd] 1] $ytap}
+set g2 [lindex [dict get $T(XMPS2) gbot] 0]
+set g1 [lindex [dict get $T(XMPS1) gbot] 0]
+draw::rect m1 [lindex $g2 0] [lindex $g2 1] [lindex $g1 2] [lindex $g2 3]
+diode [lindex [dict get $T(XMPS1) sd] 0] $g1
+
+# sa from xms1 over its gate to the bar
+set d [lindex [dict get $T(XMS1) sd] 0]
+set yd [expr {[lindex $d 3] - 0.4}]
+draw::via m1 m2 [draw::cx $d] $yd
+draw::wire m2 0.3 [draw::cx $d] $yd [draw::cx $d] [draw::cy $g1]
+draw::via m1 m2 [draw::cx $d] [draw::cy $g1]
+
+# vslow from xms2 to xmps2, xm16f's gate and the capacitor
+set d [lindex [dict get $T(XMS2) sd] 0]
+set pd [lindex [dict get $T(XMPS2) sd] 0]
+set yh 25.0
+draw::via m1 m2 [draw::cx $d] $yd
+draw::wire m2 0.3 [draw::cx $d] $yd [draw::cx $d] $yh [draw::cx $pd] $yh
+draw::via m1 m2 [draw::cx $pd] $yh
+set gf [lindex [dict get $T(XM16F) gtop] 0]
+extend $pd [lindex $gf 3]
+draw::rect m1 [lindex $gf 0] [lindex $gf 1] [lindex $pd 2] [lindex $gf 3]
+set yslow 28.5
+lassign [draw::bbox XCINT] cx1 cy1 cx2 cy2
+draw::via m1 m4 [draw::cx $pd] $yslow
+draw::wire m4 0.6 [expr {$cx2 - 1.0}] $yslow [draw::cx $pd] $yslow
+
+# capacitor bottom plate onto the vcmfb bar
+draw::wire m3 1.0 0 [expr {$cy2 - 0.5}] 0 $yvc
+draw::via m2 m3 0 $yvc
 
 # supply labels
 draw::port vdd m1 $xl $vdd_bot $xr $vdd_top 6
