@@ -44,16 +44,29 @@ picture: layout
 noise-split:
 	$(PYTHON) scripts/noise_split.py
 
-# sign off every configuration, side by side
-# Each run keeps its own log; the logs are printed in turn once every run has ended, so
-# the cores that one configuration leaves idle serve the others.
+# sign off every configuration
+# The short ones (the drawn blocks) run first with every core. The two long ones then run
+# side by side and share the cores, five eighths to lesta, which holds the mismatch runs:
+# given every core each, sixteen ngspice runs shared eight cores, and an hd3 run took about
+# 1.5 times the CPU time that it takes with eight runs at a time (estimated from the runs'
+# wall times, 2026-12-26). Each run keeps its own log; the logs are printed in turn once
+# every run has ended.
+NPROC := $(shell nproc)
+LONG_CONFIGS := signoff/lesta.toml signoff/lesta_crossings.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
+J_LESTA := $(shell n=$(NPROC); j=$$(( (n * 5 + 4) / 8 )); [ $$j -ge $$n ] && j=$$(( n - 1 )); [ $$j -lt 1 ] && j=1; echo $$j)
+J_CROSSINGS := $(shell n=$(NPROC); j=$$(( n - $(J_LESTA) )); [ $$j -lt 1 ] && j=1; echo $$j)
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
-	  ( $(SIGNOFF) run $$config >build/signoff-$$name.log 2>&1; echo $$? >build/signoff-$$name.status ) & \
-	done; wait
+	@for config in $(CONFIGS); do rm -f build/signoff-$$(basename $$config .toml).status; done
+	@for config in $(SHORT_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j $(NPROC) >build/signoff-$$name.log 2>&1; echo $$? >build/signoff-$$name.status; \
+	done
+	@( $(SIGNOFF) run signoff/lesta.toml -j $(J_LESTA) >build/signoff-lesta.log 2>&1; echo $$? >build/signoff-lesta.status ) & \
+	( $(SIGNOFF) run signoff/lesta_crossings.toml -j $(J_CROSSINGS) >build/signoff-lesta_crossings.log 2>&1; echo $$? >build/signoff-lesta_crossings.status ) & \
+	wait
 	@failed=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \

@@ -65,15 +65,18 @@ foreach step 8 14 20 26
   let level_closed = 0.2 / mag(v(outp) - v(outn))
   alter vlevel dc = $&level_closed
 
-  * run to 11 us and keep the last five periods and a margin
-  * The closed loop has settled from the tone's rise well before the window opens at 6 us.
-  tran 1n 11u 5.9u 1n
+  * run to 8 us and keep the last four periods and a margin
+  * The closed loop has settled from the tone's rise well before the window opens at 4 us,
+  * and hd3_fft.py refuses a window that still drifts. Steps of 2 ns (500 a period) give
+  * the figures of 1 ns steps over five periods within 0.01 dB at the ten crossings and
+  * every step, and take 80 s against 189 s at ff_hot (signoff sim, 2026-12-26).
+  tran 2n 8u 3.9u 2n
   linearize outp outn
   set plot_step{$step} = $curplot
 end
 
 * write every step on the 20 dB step's time grid
-* Each window was linearized on the same 1 ns grid, so the steps share one time column.
+* Each window was linearized on the same 2 ns grid, so the steps share one time column.
 setplot $plot_step20
 let outp_step8 = {$plot_step8}.outp
 let outn_step8 = {$plot_step8}.outn
