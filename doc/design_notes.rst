@@ -266,7 +266,7 @@ stage 2 at 400 uA, units of 40/0.6 um           0.336 dB     0.318 dB     59.4 d
 Stage 2 now runs 400 uA a side (PMOS sources at L = 0.75 um from the L = 1 um reference) in 16
 common-source units of 30/0.6 um. Vgs2 falls, so the pair keeps 0.33 V at fs 85 C, and gm2 and
 the output pole rise, which also gives 1.2 deg of differential margin. The 40 um units would
-have made the array 40% taller for 0.04 dB more. The drawn core gives 0.380 dB at fs 85 C and
+have made the array a third taller for 0.04 dB more. The drawn core gives 0.380 dB at fs 85 C and
 0.362 dB there with 12 uA (mode bench, extracted core), and the supply current at tt rises from
 1.344 to 1.654 mA.
 
@@ -287,6 +287,64 @@ the output common mode after a change, 165 mV at tt in the first cut, is now at 
 tt, 18.9 mV at ff 85 C, 17.1 mV at ff -40 C and 23.2 mV at sf -40 C (schematic, both mode
 benches). The largest are the changes that open or close both legs on one clock next to a tap
 swap, whose own switch charge gives about 12 mV at tt.
+
+**The closing runs.** The figures below are of `make signoff` on a clean clone of the branch
+with the slow path drawn (2026-12-26 01:08 UTC, the extracted core with the schematic network
+and legs), and of `make mode-crossings` on the same clone, unless a line names another run.
+
+- Output CM error over 30 fixed-seed samples at the two 12 uA crossings (rows
+  step8_cm_error_mismatch and cm_error_mismatch, at most 20 mV): 4.5 and 4.4 mV at sf -40 C,
+  7.4 and 7.4 mV at fs 85 C, at 8 and 20 dB. The first cut's worst was 35.1 mV (sf -40 C, 8 dB,
+  extracted core). Without mismatch the error is 0.3 to 5.7 mV at every corner, crossing and
+  step, largest at ff 85 C with res and cap high.
+- The aim of 15 mV in every sample of startup_mismatch is met: 9.4 mV at most (ff_hot,
+  sample 11).
+- The aim of 55 deg of CM margin is met at 8 and 14 dB (57.8 deg at least, sf -40 C with
+  12 uA) and missed at 20 and 26 dB: 51.4 and 52.8 deg at fs 85 C, 51.7 and 53.5 with 12 uA,
+  53.8 and 54.6 at ff_hot, 53.7 at ss -40 C with res and cap low and 54.1 at ff 85 C at 1.62 V
+  (20 dB). Its cost is the sense node and c2 (above); one attempt, larger bypass capacitors,
+  gave back 0.3 deg. It stays on signoff/pending.
+- The mode rows at the crossings in CI: the largest gain error is 0.381 dB at fs 85 C and
+  0.361 dB there with 12 uA, both at 26 dB, which meets section 3's 0.4 dB; 0.149 dB at
+  sf -40 C. The CM deviation from 1 us on is at most 2.6 mV (mode) and 3.5 mV (mode_all) at
+  sf -40 C, and the gates match the code table in every window.
+- The first-microsecond excursions, printed without a row: the output CM reaches 24.9 mV
+  (mode) and 27.1 mV (mode_all) at sf -40 C, 17.7 mV at fs 85 C and 15.3 mV at ff_hot; the
+  differential output 61.7 mV at most (tt, mode_all). The aim of 20 mV is missed at sf -40 C.
+
+`make mode-crossings` ran both mode benches at the other seven crossings (4 min 36 s on eight
+cores). Every row that the benches feed is met there:
+
+=============================== ========== ========== =========== ===========
+Crossing                        mode gain  mode_all   CM from     CM in the
+                                error, dB  gain, dB   1 us, mV    first us, mV
+=============================== ========== ========== =========== ===========
+ss -40 C, 1.98 V                0.153      0.153      0.06        8.9
+ff 85 C, 1.62 V                 0.254      0.254      0.65        14.5
+ss -40 C, res and cap low       0.157      0.157      0.75        8.3
+ff 85 C, res and cap high       0.236      0.236      0.60        9.8
+sf -40 C, 12 uA                 0.136      0.136      6.40        53.4
+ff -40 C, 12 uA                 0.184      0.184      0.22        12.3
+ss 85 C, 8 uA                   0.183      0.183      0.70        8.8
+=============================== ========== ========== =========== ===========
+
+At sf -40 C with 12 uA the first-microsecond excursion reaches 44.4 mV (mode) and 53.4 mV
+(mode_all), at the changes that move a leg, most at those to and from 8 dB (3 to 0: 53.4 mV,
+2 to 0: 48.9 mV, 0 to 3: 48.4 mV), and the deviation from 1 us on is 6.4 mV of the row's 20.
+Its cause is not found. The hold level is not the whole of it: an operating point there
+(schematic network and legs, extracted core) puts h 10.8 to 18.3 mV below d1 over the steps,
+against 1.2 to 10.1 mV at sf -40 C with 10 uA, but at ss 85 C h sits 20 mV below d1 (schematic, above) and the
+excursion is 10 mV. The deviation that outlasts the first microsecond points at the slow CM
+path, whose pair a fast kick drives to its tail current. This stays on signoff/pending
+(mode_first_us_cm_aim).
+
+**CI time.** The first full run of this issue's circuit (`make signoff`, 01:08 UTC, whose
+model bench stopped at a missing scipy on that shell) took 31 min and 234 CPU minutes on eight
+cores, with the three configurations side by side and each given every core. The hd3
+bench now keeps four periods from 3.9 us on 2 ns steps (80 s against 189 s a run at ff_hot,
+figures within 0.01 dB at the ten crossings and every step), and the Makefile runs the drawn
+core's configuration first and then shares the cores between the two long ones, so that no
+more ngspice runs than cores are under way.
 
 Output common mode over mismatch
 --------------------------------
@@ -310,11 +368,14 @@ stage 2 only                       0.02    +3.5 to +3.6
 ================================== ======= ===================
 
 The row startup_mismatch draws 30 fixed-seed samples at each of the five locked corners. In
-the run named in the README, on the extracted core, the worst sample is 18.2 mV at tt, 16.3 at
-ss_cold, 15.1 at ss_hot, 18.3 at ff_cold and 17.3 at ff_hot, with an rms error of 7.0 to 7.6 mV.
-The schematic draws other numbers for the same seeds.
-With an rms near 7.5 mV, about 1% of parts would exceed 20 mV at a corner, so the row judges
-its fixed samples, not a yield.
+the first cut's sign-off run, on the extracted core, the worst sample was 18.2 mV at tt, 16.3 at
+ss_cold, 15.1 at ss_hot, 18.3 at ff_cold and 17.3 at ff_hot, with an rms error of 7.0 to 7.6 mV,
+so about 1% of parts would have exceeded 20 mV at a corner. The ranking above is of that
+circuit. With the slow integrating path (section "Closing the steps before drawing") the same
+samples give at most 7.2 mV at tt, 4.8 at ss_cold, 6.3 at ss_hot, 8.5 at ff_cold and 9.4 at
+ff_hot, with an rms error of 1.8 to 5.8 mV, most of it the slow pair's static error at the fast
+corners (make signoff on a clean clone, 2026-12-26 01:08 UTC). The row judges its fixed
+samples, not a yield. The schematic draws other numbers for the same seeds.
 
 The worst sample fell from 68 mV in the first cut through five changes, all at tt on the
 schematic: a whole tail unit as the replica tail (38 mV), L = 2 tail units with a three-unit
