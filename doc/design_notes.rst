@@ -344,7 +344,9 @@ cores, with the three configurations side by side and each given every core. The
 bench now keeps four periods from 3.9 us on 2 ns steps (80 s against 189 s a run at ff_hot,
 figures within 0.01 dB at the ten crossings and every step), and the Makefile runs the drawn
 core's configuration first and then shares the cores between the two long ones, so that no
-more ngspice runs than cores are under way.
+more ngspice runs than cores are under way. The CI run of 2026-12-26 02:12 UTC on a clean clone
+with an empty HOME then took 1302 s and 141 CPU minutes (lesta_core 2 min, then lesta_crossings
+14 min on three cores beside lesta's 20 min on five).
 
 Output common mode over mismatch
 --------------------------------

@@ -49,72 +49,83 @@ changes the step make-before-break, one switch action a clock, and resets to 20 
 
 ## Results
 
-The tables give the figures of the CI run of 2026-12-25 20:05 UTC on a clean clone (`.ci/run`,
-signoff 1.6c), as `signoff run signoff/lesta.toml` left them in build/signoff/lesta/spec. That
-run ends in SIGNOFF PASS for lesta, lesta_core and lesta_crossings. lesta_core is the extracted
-layout (Magic, wiring capacitance). lesta_fb and lesta_ccsw are schematics with estimated wire
-loads, so signoff marks each row "met on the schematic", and every analog figure below is of the
-extracted core with the schematic network and legs. Each figure is the worst over the five
-locked corners, with the corner where it falls, and CMRR is the worst of 30 mismatch samples at
-each corner. The 20 dB column holds the specification's locked rows; the other steps' rows are
-in signoff/lesta.toml under stepN_ names, with the same limits.
+The tables give the figures of the CI run of 2026-12-26 02:12 UTC on a clean clone (`.ci/run`, signoff
+1.6c), as `signoff run signoff/lesta.toml` left them in build/signoff/lesta/spec. That run ends
+in SIGNOFF PASS for lesta, lesta_core and lesta_crossings. lesta_core is the extracted layout
+(Magic, wiring capacitance), its CMFB's slow path included. lesta_fb and lesta_ccsw are
+schematics with estimated wire loads, so signoff marks each row "met on the schematic", and
+every analog figure below is of the extracted core with the schematic network and legs. Each
+figure is the worst over the five locked corners, with the corner where it falls, and CMRR is
+the worst of 30 mismatch samples at each corner. The 20 dB column holds the specification's
+locked rows; the other steps' rows are in signoff/lesta.toml under stepN_ names, with the same
+limits.
 
 | Row | Limit | 8 dB | 14 dB | 20 dB | 26 dB |
 |---|---|---|---|---|---|
-| gain at 100 kHz, dB | nominal ± 0.5 | 7.75 ff_hot | 13.79 ff_hot | 19.78 ff_hot | 25.72 ff_hot |
-| bandwidth, −3 dB, MHz | ≥ 10 | 22.4 ss_hot | 24.9 ss_hot | 27.4 ss_hot | 14.3 ss_hot |
-| pm_dm, differential loop, deg | ≥ 55 | 68.9 ff_cold | 67.5 ff_cold | 61.1 ss_cold | 67.5 ss_cold |
-| pm_cm, common-mode loop, deg | ≥ 50 | 77.6 ss_cold | 68.0 ff_hot | 52.6 ff_hot | 53.2 ff_hot |
-| noise at 1 MHz, input-referred, nV/√Hz | ≤ 18 | 11.94 ss_hot | 10.60 ss_hot | 9.92 ss_hot | 9.58 ss_hot |
-| hd3 at 400 mVpp and 1 MHz, dBc | ≤ −60 | −67.1 ff_hot | −85.5 ff_hot | −94.7 ff_hot | −96.4 ff_hot |
-| cmrr at 1 MHz, dB | ≥ 50 | 59.2 ff_cold #16 | 63.1 ss_cold #3 | 68.4 ff_hot #9 | 70.3 ff_hot #12 |
-| DC output CM error, mV (own row) | ≤ 20 | 5.0 ss_hot | 4.0 ss_hot | 3.9 ff_hot | 4.3 ff_hot |
-| idd at tt, mA (printed at each step) | ≤ 2 | 1.343 | 1.344 | 1.344 | 1.344 |
+| gain at 100 kHz, dB | nominal ± 0.5 | 7.82 ff_hot | 13.84 ff_hot | 19.83 ff_hot | 25.78 ff_hot |
+| bandwidth, −3 dB, MHz | ≥ 10 | 21.0 ss_hot | 23.8 ss_hot | 26.3 ss_hot | 13.6 ss_hot |
+| pm_dm, differential loop, deg | ≥ 55 | 75.2 ff_cold | 70.5 ff_cold | 62.9 ss_cold | 68.6 ss_cold |
+| pm_cm, common-mode loop, deg | ≥ 50 | 75.4 ss_cold | 67.1 ff_hot | 53.8 ff_hot | 54.6 ff_hot |
+| noise at 1 MHz, input-referred, nV/√Hz | ≤ 18 | 11.93 ss_hot | 10.59 ss_hot | 9.92 ss_hot | 9.58 ss_hot |
+| hd3 at 400 mVpp and 1 MHz, dBc | ≤ −60 | −85.5 ff_hot | −97.4 ff_hot | −101.6 ff_hot | −99.4 ss_hot |
+| cmrr at 1 MHz, dB | ≥ 50 | 55.6 ff_cold #16 | 61.4 ff_cold #17 | 67.3 ff_cold #17 | 72.7 ff_hot #11 |
+| DC output CM error, mV (startup at 20 dB, own rows at the others) | ≤ 20 | 5.69 ff_hot | 5.67 ff_hot | 5.66 ff_hot | 5.66 ff_hot |
+| idd at tt, mA (printed at each step) | ≤ 2 | 1.677 | 1.677 | 1.678 | 1.678 |
 
 The nominal gains are 7.96, 13.98, 20 and 26.02 dB. The rows that hold the whole circuit and
 the logic are these.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.85 | tt | met |
-| function, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.78 | ff_hot | met |
-| startup, output common-mode error | ≤ 20 mV | 3.85 | ff_hot | met |
-| startup_mismatch (own row) | ≤ 20 mV in 30 samples a corner | 18.27 | ff_cold, sample 7 | met |
-| cm_crossover (own row) | ≤ 15 MHz | 10.4 | ff_cold | met |
-| model_noise, model against transistors | ≤ 1.5 dB | 0.019 | ss_hot | met |
-| mode_gain_tt, gain error after each change, codes 2, 3, 1, 0, 2 | ≤ 0.5 dB | 0.21 | tt | met |
-| mode_gain, the same at every corner | ≤ 0.5 dB | 0.32 | ff_hot | met |
-| mode_cm, output CM deviation after each change | ≤ 20 mV | 3.21 | ff_hot | met |
-| mode_all_gain, gain error over the other eight changes (own row) | ≤ 0.5 dB | 0.32 | ff_hot | met |
-| mode_all_cm, output CM deviation over them (own row) | ≤ 20 mV | 3.25 | ff_hot | met |
+| function_tt, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.88 | tt | met |
+| function, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.83 | ff_hot | met |
+| startup, output common-mode error | ≤ 20 mV | 5.66 | ff_hot | met |
+| startup_mismatch (own row) | ≤ 20 mV in 30 samples a corner | 9.44 | ff_hot, sample 11 | met |
+| cm_crossover (own row) | ≤ 15 MHz | 9.5 | ff_cold | met |
+| model_noise, model against transistors | ≤ 1.5 dB | 0.017 | ss_hot | met |
+| mode_gain_tt, gain error after each change, codes 2, 3, 1, 0, 2 | ≤ 0.5 dB | 0.18 | tt | met |
+| mode_gain, the same at every corner | ≤ 0.5 dB | 0.26 | ff_hot | met |
+| mode_cm, output CM deviation from 1 µs after each change (own row) | ≤ 20 mV | 0.72 | ss_cold | met |
+| mode_all_gain, gain error over the other eight changes (own row) | ≤ 0.5 dB | 0.26 | ff_hot | met |
+| mode_all_cm, output CM deviation over them (own row) | ≤ 20 mV | 1.07 | ss_cold | met |
 | mode_all_gates, switch gates against the code table (own row) | 0 | 0 | every corner | met |
 | logic_sequence, failed checks of the logic's testbench (RTL, Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs from reset on (RTL, Icarus) | 0 | 0 | | met |
 
-The noise at 1 MHz at 20 dB is 8.69 nV/√Hz at tt, 7.55 at ss_cold, 9.92 at ss_hot, 7.26 at
+The aims, printed as stretch rows that gate nothing: the output CM error of every
+startup_mismatch sample is at most 9.44 mV (aim 15, met); pm_cm is at least 57.8° at 8 and
+14 dB at every corner and crossing, and at 20 and 26 dB 53.8° and 54.6° at ff_hot (aim 55,
+missed; 51.4° and 52.8° at fs 85 C). The mode
+benches print the largest output CM excursion within the first microsecond after a change: 15.3
+mV at most at the locked corners (ff_hot, mode_all), against an aim of 20 mV.
+
+The noise at 1 MHz at 20 dB is 8.69 nV/√Hz at tt, 7.55 at ss_cold, 9.92 at ss_hot, 7.25 at
 ff_cold and 9.53 at ff_hot, so the stretch row (10 nV/√Hz) is met at every locked corner, by
 0.08 at ss_hot. The OTA's open-loop HD3 at 400 mVpp, which gates nothing, is printed by `make`
-at tt (−83.7 dBc on the schematic core, `make` of 2026-12-25). The committed [datasheet](doc/datasheet.rst) is still the first release's,
-from its sign-off run of 2026-12-25 16:00 UTC, at 20 dB with the least, typical and greatest
-figure of every row and the model beside the transistors. It is refreshed when it covers the
-steps (signoff/pending, datasheet_over_steps); `make test` writes the current run's into
+at tt. The committed [datasheet](doc/datasheet.rst) is still the first release's, from its
+sign-off run of 2026-12-25 16:00 UTC, at 20 dB with the least, typical and greatest figure of
+every row and the model beside the transistors. It is refreshed when it covers the steps
+(signoff/pending, datasheet_over_steps); `make test` writes the current run's into
 build/datasheet.
 
 signoff/lesta_crossings.toml holds ten more corners (the lvt PMOS at its slow cold and fast hot
 ends, both supply ends, passives against transistors, and the bias current at 8 and 12 µA), on
-the extracted core, and runs every step there. In the run above it ends in SIGNOFF PASS. The
-least margins of all are there: pm_cm 50.9° at fs 85 C and pm_dm 57.9° at sf −40 C with 12 µA
-(both at 20 dB), the 26 dB gain at 25.555 dB at fs 85 C (limit 25.52), and the 8 dB output CM
-error at 16.1 mV at sf −40 C with 12 µA. The stretch row is missed at two crossings (10.18 and
-10.44 nV/√Hz). doc/design_notes.rst has the crossings' figures by step and what the taps, the
-switches and the larger units moved at 20 dB. signoff/lesta_core.toml signs off the drawn core
-alone: zero DRC errors, an LVS match with the new pins d1p and d1n, and the differential phase
-margin at tt, ss_hot and ff_cold.
+the extracted core, and runs every step there, and both mode benches at sf −40 C and at fs 85 C
+with 10 and 12 µA. In the run above it ends in SIGNOFF PASS. The least margins of all are there:
+pm_cm 51.4° at fs 85 C (20 dB), pm_dm 59.6° at sf −40 C with 12 µA (20 dB), the 26 dB gain at
+25.67 dB at fs 85 C (limit 25.52), and the 26 dB tone error of the mode bench, 0.381 dB at fs 85
+C (row 0.5). The output CM error over 30 mismatch samples at the two 12 µA crossings is at most
+7.40 mV at 8 and 20 dB (rows step8_cm_error_mismatch and cm_error_mismatch, 20 mV). The stretch
+row is missed at two crossings (10.18 and 10.43 nV/√Hz), and the first-microsecond CM
+excursion reaches 27.1 mV at sf −40 C. `make mode-crossings` runs both mode benches at the seven
+other crossings; its figures, with a 53.4 mV first-microsecond excursion at sf −40 C with 12 µA,
+are in doc/design_notes.rst. signoff/lesta_core.toml signs off the drawn core alone: zero DRC
+errors, an LVS match, and the differential phase margin at tt, ss_hot and ff_cold.
 
 signoff/pending lists what is not met or not built yet, with its reason: the stretch row's two
-misses at the crossings, which gate nothing, the blocks not drawn yet (lesta_fb, lesta_ccsw), the
-logic's hardening and planted fault, the model and the datasheet over the steps, and the checks
-that the review of the gain steps asked for and that are not run yet.
+misses at the crossings and the two missed aims, which gate nothing, the blocks not drawn yet
+(lesta_fb, lesta_ccsw), the logic's hardening and planted fault, the model and the datasheet over
+the steps, and the checks that the review of the gain steps asked for and that are not run yet.
 
 ## Model
 
@@ -124,8 +135,8 @@ and the core, and the third harmonic of the square-law pair and of the output st
 parameters come from short runs of the extracted core and the feedback network at each corner,
 which the command bench `model` of signoff/lesta.toml makes through signoff. The same bench runs
 the whole amplifier's .noise and prints noise_err_db, the row model_noise. In the run above the
-model's noise at 1 MHz is within 0.019 dB of the transistors' at every locked corner, and its HD3
-at 1 MHz within 1 dB. doc/design_notes.rst describes the decks and the pair's HD3 against the
+model's noise at 1 MHz is within 0.017 dB of the transistors' at every locked corner, and its HD3
+at 1 MHz at 20 dB within 0.5 dB. doc/design_notes.rst describes the decks and the pair's HD3 against the
 square-law estimate.
 
 ## Usage
@@ -147,9 +158,11 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
-which runs `make test`, took 24 minutes and 153 CPU minutes on eight cores in the
-run above, most of it the mismatch samples, the four-step HD3 transients and the crossings on
-the extracted core.
+which runs `make test`, took 1302 s (22 minutes) and 141 CPU minutes on eight cores in the run above, most
+of it the mismatch samples, the mode benches and the four-step HD3 transients on the extracted
+core. `make signoff` runs the drawn core's configuration first and then lesta and
+lesta_crossings side by side, five eighths of the cores to lesta, so that no more ngspice runs
+than cores are under way.
 
 ## Ports
 
@@ -201,8 +214,10 @@ and only then drops the legs, so at least one tap is closed at every clock.
 lesta_core is drawn by short Magic Tcl scripts in layout/, one a block, which place the kit's
 device generators and wire them, and one for the core, which stacks the blocks on the input
 pair's axis: the bias block with the replica on top, then stage 1 (tail, cross-coupled input
-quad, loads), the CMFB, and stage 2 with its Miller capacitors. vdd and vss run on metal4 straps
-at the sides. The cell is 44515 µm². The matching choices are stated in the scripts' comments
+quad, loads), the CMFB, and stage 2 with its Miller capacitors. The CMFB's slow path sits in its
+wings, the isolation resistor on the left and the slow pair with its mirror on the right, with
+its integrating MIM capacitor over the block's middle. vdd and vss run on metal4 straps at the
+sides. The cell is 45501 µm² (the figure lesta_core.area_um2 of signoff/lesta_core.toml). The matching choices are stated in the scripts' comments
 and in doc/design_notes.rst.
 
 ## Files
