@@ -286,7 +286,8 @@ dB, h sits within -20 mV (ss 85 C) to +12 mV (ff -40 C) of d1. The first-microse
 the output common mode after a change, 165 mV at tt in the first cut, is now at most 12.3 mV at
 tt, 18.9 mV at ff 85 C, 17.1 mV at ff -40 C and 23.2 mV at sf -40 C (schematic, both mode
 benches). The largest are the changes that open or close both legs on one clock next to a tap
-swap, whose own switch charge gives about 12 mV at tt.
+swap, whose own switch charge gives about 12 mV at tt; at sf -40 C the tap's own step of the
+summing nodes' common mode is larger (below).
 
 **The closing runs.** The figures below are of `make signoff` on a clean clone of the branch
 with the slow path drawn (2026-12-26 01:08 UTC, the extracted core with the schematic network
@@ -329,14 +330,24 @@ ss 85 C, 8 uA                   0.183      0.183      0.70        8.8
 =============================== ========== ========== =========== ===========
 
 At sf -40 C with 12 uA the first-microsecond excursion reaches 44.4 mV (mode) and 53.4 mV
-(mode_all), at the changes that move a leg, most at those to and from 8 dB (3 to 0: 53.4 mV,
-2 to 0: 48.9 mV, 0 to 3: 48.4 mV), and the deviation from 1 us on is 6.4 mV of the row's 20.
-Its cause is not found. The hold level is not the whole of it: an operating point there
-(schematic network and legs, extracted core) puts h 10.8 to 18.3 mV below d1 over the steps,
-against 1.2 to 10.1 mV at sf -40 C with 10 uA, but at ss 85 C h sits 20 mV below d1 (schematic, above) and the
-excursion is 10 mV. The deviation that outlasts the first microsecond points at the slow CM
-path, whose pair a fast kick drives to its tail current. This stays on signoff/pending
-(mode_first_us_cm_aim).
+(mode_all), largest at the changes to and from 8 dB (3 to 0: 53.4 mV, 2 to 0: 48.9 mV, 0 to 3:
+48.4 mV), and the deviation from 1 us on is 6.4 mV of the row's 20. The cause is the tap
+change, largest at the 8 dB tap, more than the legs. The mode_all deck of that run, copied with
+the common modes of d1 and of the legs' nodes, vcmfb and vslow saved (2026-12-26, not kept),
+shows at 3 to 0: closing both legs moves the output CM by 7 mV, as the legs' nodes step 18 mV
+from h to d1 (h sits 10.8 to 18.3 mV below d1 there over the steps, against 1.2 to 10.1 mV with
+10 uA). A clock later tap8 closes beside tap26 and the summing nodes' common mode, Vcm_in +
+(vocm - Vcm_in) Ri / (Ri + Rf), rises by 83 mV (68 mV from 20 dB), which takes Vsd from stage
+1's tail: d1's common mode falls 16 mV and the output's rises 52 mV, and the CM loop takes it
+back within about 150 ns (the tail's current was not saved). At 0 to 3 and 2 to 0 the output CM
+moves 46 and 48 mV at the clock where tap8 opens or closes; opening both legs then adds about
+30 mV at 0 to 3. The same step, smaller, follows every tap change (42 mV at the summing nodes
+between 14 dB and 8 or 26 dB, 27 mV between 14 and 20 dB), which fits 34.5 mV at 0 to 1, 26.1
+mV at 1 to 3 and 20.5 mV at 2 to 1 there. What outlasts the first microsecond (6.4 mV) is the
+slow path trimming vslow by 24 mV to the 8 dB step's own static error, slowly, as finding K4
+expects. A cure belongs in stage 1's tail (more output resistance at low Vsd) or in the
+replica's speed, inside lesta_core with no port changed; it is not attempted here. This stays
+on signoff/pending (mode_first_us_cm_aim).
 
 **CI time.** The first full run of this issue's circuit (`make signoff`, 01:08 UTC, whose
 model bench stopped at a missing scipy on that shell) took 31 min and 234 CPU minutes on eight
