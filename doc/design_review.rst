@@ -557,14 +557,18 @@ figures come from operating points and .ac runs of circuits/lesta.spice on the s
      - An open leg is held at a copy of the stage-2 gate level through a 70 kohm switch gated by
        the leg's complement, made inside lesta_ccsw; a half-size dummy on d1 takes back the
        series switch's charge (reviewed below, H rows). The mode benches print the first
-       microsecond's CM and differential excursions.
+       microsecond's CM and differential excursions. Closing both legs now moves the output
+       CM by 7 mV at sf -40 C with 12 uA; the larger excursion there follows the tap change
+       (pending row mode_first_us_cm_aim).
      - The figures mode_cm_first_mv and mode_all_cm_first_mv at every corner and crossing run.
    * - X1
      - The mode benches at all ten crossings would take CI past its CPU budget.
      - serious
      - The mode rows at the crossings run at sf -40 C and at fs 85 C with 10 and 12 uA;
-       ``make mode-crossings`` runs the other seven. The Makefile runs the configurations side
-       by side.
+       ``make mode-crossings`` runs the other seven. The Makefile runs the drawn core's
+       configuration first, then the two long ones side by side with the cores shared between
+       them; the hd3 bench keeps four periods on 2 ns steps. CI took 1302 s and 141 CPU
+       minutes (2026-12-26 02:12 UTC).
      - The wall and CPU time that .ci/run prints.
    * - X2
      - The 26 dB tone error at fs 85 C was 0.485 dB against the 0.5 dB mode row.
