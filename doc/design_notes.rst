@@ -357,7 +357,9 @@ figures within 0.01 dB at the ten crossings and every step), and the Makefile ru
 core's configuration first and then shares the cores between the two long ones, so that no
 more ngspice runs than cores are under way. The CI run of 2026-12-26 02:12 UTC on a clean clone
 with an empty HOME then took 1302 s and 141 CPU minutes (lesta_core 2 min, then lesta_crossings
-14 min on three cores beside lesta's 20 min on five).
+14 min on three cores beside lesta's 20 min on five). A second CI run at 02:56 UTC, of a commit
+that changed only documents and signoff/pending, took 1499 s and 163 CPU minutes on the same
+machine (lesta 23 min); the spread between the two was not looked into.
 
 Output common mode over mismatch
 --------------------------------

@@ -568,7 +568,7 @@ figures come from operating points and .ac runs of circuits/lesta.spice on the s
        ``make mode-crossings`` runs the other seven. The Makefile runs the drawn core's
        configuration first, then the two long ones side by side with the cores shared between
        them; the hd3 bench keeps four periods on 2 ns steps. CI took 1302 s and 141 CPU
-       minutes (2026-12-26 02:12 UTC).
+       minutes (2026-12-26 02:12 UTC), and 1499 s and 163 CPU minutes at 02:56 UTC.
      - The wall and CPU time that .ci/run prints.
    * - X2
      - The 26 dB tone error at fs 85 C was 0.485 dB against the 0.5 dB mode row.

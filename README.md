@@ -158,7 +158,8 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
-which runs `make test`, took 1302 s (22 minutes) and 141 CPU minutes on eight cores in the run above, most
+which runs `make test`, took 1302 s (22 minutes) and 141 CPU minutes on eight cores in the run above (a second run
+on the same circuit, at 02:56 UTC, took 1499 s and 163 CPU minutes), most
 of it the mismatch samples, the mode benches and the four-step HD3 transients on the extracted
 core. `make signoff` runs the drawn core's configuration first and then lesta and
 lesta_crossings side by side, five eighths of the cores to lesta, so that no more ngspice runs
