@@ -1,4 +1,6 @@
 LESTA static output common-mode error
+* The ac bench prints the same error at every step. This deck solves only the two operating
+* points, so each of the mismatch rows' samples costs an op, not four ac sweeps.
 
 .include ../circuits/lesta.spice
 

@@ -104,23 +104,10 @@ if length(time) = 6001
     let last = change + 1199
     let step_cm_dev_mv = 1000 * vecmax(abs(cm[first,last] - cm_settled))
 
-    * fit the settled tone over the gain windows
-    * Over whole periods on the grid the offset, sin and cos terms are orthogonal, so each
-    * coefficient is a plain average.
-    let fit_first = change + 400
-    let fit_last = change + 1199
-    let fit_offset = mean(output[fit_first,fit_last])
-    let fit_sin = 2 * mean(output_sin[fit_first,fit_last])
-    let fit_cos = 2 * mean(output_cos[fit_first,fit_last])
-    let cm_final = mean(cm[fit_first,fit_last])
-
-    * compare the first microsecond with it
-    let early_first = change
-    let early_last = change + 199
-    let phase = omega * time[early_first,early_last]
-    let tone = fit_offset + fit_sin * sin(phase) + fit_cos * cos(phase)
-    let step_diff_first_mv = 1000 * vecmax(abs(output[early_first,early_last] - tone))
-    let step_cm_first_mv = 1000 * vecmax(abs(cm[early_first,early_last] - cm_final))
+    * the first microsecond against the settled tone and common mode
+    source $ROOT/benches/first_us.ngs
+    let step_diff_first_mv = first_diff_mv
+    let step_cm_first_mv = first_cm_mv
 
     echo "step{$step}_gain_err_db = $&step_gain_err_db"
     echo "step{$step}_cm_dev_mv = $&step_cm_dev_mv"

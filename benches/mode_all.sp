@@ -107,23 +107,10 @@ if length(time) = 10801
     let last = change + 1199
     let move_cm_dev_mv = 1000 * vecmax(abs(cm[first,last] - cm_settled))
 
-    * fit the settled tone over the gain windows
-    * Over whole periods on the grid the offset, sin and cos terms are orthogonal, so each
-    * coefficient is a plain average.
-    let fit_first = change + 400
-    let fit_last = change + 1199
-    let fit_offset = mean(output[fit_first,fit_last])
-    let fit_sin = 2 * mean(output_sin[fit_first,fit_last])
-    let fit_cos = 2 * mean(output_cos[fit_first,fit_last])
-    let cm_final = mean(cm[fit_first,fit_last])
-
-    * compare the first microsecond with it
-    let early_first = change
-    let early_last = change + 199
-    let phase = omega * time[early_first,early_last]
-    let tone = fit_offset + fit_sin * sin(phase) + fit_cos * cos(phase)
-    let move_diff_first_mv = 1000 * vecmax(abs(output[early_first,early_last] - tone))
-    let move_cm_first_mv = 1000 * vecmax(abs(cm[early_first,early_last] - cm_final))
+    * the first microsecond against the settled tone and common mode
+    source $ROOT/benches/first_us.ngs
+    let move_diff_first_mv = first_diff_mv
+    let move_cm_first_mv = first_cm_mv
 
     * read the switch gates back at the end of the window
     * Exactly the step's tap is high, cca at 14 and 8 dB, ccb at 8 dB.

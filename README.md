@@ -226,7 +226,7 @@ and in doc/design_notes.rst.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb, lesta_ccsw and the top lesta |
-| benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
+| benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, first_us.ngs, the first microsecond's excursions that both mode decks source, hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
 | rtl/ | lesta_ctrl.sv, the gain-step control logic (synthesisable SystemVerilog) |
 | layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias and lesta_core, and draw.tcl, their few shared procedures |
 | model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
