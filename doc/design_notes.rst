@@ -335,8 +335,8 @@ At sf -40 C with 12 uA the first-microsecond excursion reaches 44.4 mV (mode) an
 change, largest at the 8 dB tap, more than the legs. The mode_all deck of that run, copied with
 the common modes of d1 and of the legs' nodes, vcmfb and vslow saved (2026-12-26, not kept),
 shows at 3 to 0: closing both legs moves the output CM by 7 mV, as the legs' nodes step 18 mV
-from h to d1 (h sits 10.8 to 18.3 mV below d1 there over the steps, against 1.2 to 10.1 mV with
-10 uA). A clock later tap8 closes beside tap26 and the summing nodes' common mode, Vcm_in +
+from h to d1 (an operating point there, the cm_error deck without mismatch, puts h 10.8 to
+18.3 mV below d1 over the steps, against 1.2 to 10.1 mV with 10 uA). A clock later tap8 closes beside tap26 and the summing nodes' common mode, Vcm_in +
 (vocm - Vcm_in) Ri / (Ri + Rf), rises by 83 mV (68 mV from 20 dB), which takes Vsd from stage
 1's tail: d1's common mode falls 16 mV and the output's rises 52 mV, and the CM loop takes it
 back within about 150 ns (the tail's current was not saved). At 0 to 3 and 2 to 0 the output CM

@@ -373,3 +373,14 @@ The hold level of the open legs was first a copy of the old stage-2 unit (20/0.5
 the fast corners at 20 dB, and the first-microsecond CM excursion reached 27.6 mV at ff 85 C.
 Fix: the hold unit is the new stage-2 unit at about 22 uA, which leaves h within -20 to +12 mV
 of d1 over the locked corners and crossings.
+
+CI past its budget with the configurations side by side
+-------------------------------------------------------
+
+With the crossings' mode rows and the mismatch CM rows added, the first full run took 31 min
+and 234 CPU minutes on eight cores (`make signoff`, 2026-12-26 01:08 UTC), against 30 min and
+180. Each configuration was given every core, so sixteen ngspice runs shared eight cores, and
+an hd3 run took about 1.5 times its CPU time with eight at a time. Fix: the Makefile runs the
+drawn core first, then shares the cores between lesta and lesta_crossings (signoff's -j), and
+the hd3 bench keeps four periods on 2 ns steps (figures within 0.01 dB). CI then took 1302 s
+and 141 CPU minutes (02:12 UTC), and 1499 s and 163 CPU minutes in a second run (02:56 UTC).
