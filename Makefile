@@ -5,8 +5,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode mode_all logic logic_reset model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# blocks before the core, which places them as subcells
-LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core
+# the core's blocks before the core, which places them as subcells, then the feedback network
+# and the Miller legs, which stand alone
+LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core lesta_fb lesta_ccsw
 # crossings whose mode changes run outside CI
 MODE_CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc,sf_cold_bias_high,ff_cold_bias_high,ss_hot_bias_low
 

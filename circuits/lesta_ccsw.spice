@@ -7,8 +7,11 @@ xcap outp map sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
 xcan outn man sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
 
 * leg b, 2.1 pF, on at 8 dB
-xcbp outp mbp sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcbn outn mbn sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
+* Two 22.77 um units a side: the kit's generator draws no MIM over 30 um.
+xcbp1 outp mbp sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
+xcbp2 outp mbp sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
+xcbn1 outn mbn sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
+xcbn2 outn mbn sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
 
 * nulling resistors, 1.65 kohm at 2.85 um
 * Sized for gm2 at the step that uses them, not scaled with C. At 8 dB each output sources
@@ -38,10 +41,14 @@ xqbp d1p open_b d1p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2
 xqbn d1n open_b d1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold level, one stage-2 unit as a diode
-* 57 kohm from vdd gives about 22 uA, near the CS units' current density, so h follows
+* 60 kohm from vdd gives about 22 uA, near the CS units' current density, so h follows
 * Vgs2 over process and temperature and an open leg carries its closed-state charge. The
 * resistor's feed leaves h 20 mV below d1 at ss 85 C and 12 mV above it at ff -40 C (20 dB).
-xrh vdd h vss sky130_fd_pr__res_high_po_0p69 l=120
+* It is drawn as four 30 um segments side by side.
+xrh1 vdd rh1 vss sky130_fd_pr__res_high_po_0p69 l=30
+xrh2 rh1 rh2 vss sky130_fd_pr__res_high_po_0p69 l=30
+xrh3 rh2 rh3 vss sky130_fd_pr__res_high_po_0p69 l=30
+xrh4 rh3 h vss sky130_fd_pr__res_high_po_0p69 l=30
 xmh h h vss vss sky130_fd_pr__nfet_01v8_lvt l=0.6 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
 * hold switches from k to h, 70 kohm at tt
@@ -60,13 +67,4 @@ xpia open_a cca vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 
 xnia open_a cca vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpib open_b ccb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnib open_b ccb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* estimated wire loads
-cw_map map vss 5f
-cw_man man vss 5f
-cw_mbp mbp vss 5f
-cw_mbn mbn vss 5f
-cw_h h vss 5f
-cw_open_a open_a vss 5f
-cw_open_b open_b vss 5f
 .ends lesta_ccsw

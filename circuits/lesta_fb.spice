@@ -71,12 +71,4 @@ xs20p xp tap20 t20p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=28 nf=4 ad=4.06 as=
 xs20n xn tap20 t20n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xs26p xp tap26 t26p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xs26n xn tap26 t26n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-
-* estimated wire loads
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_xp xp vss 10f
-cw_xn xn vss 10f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
 .ends lesta_fb

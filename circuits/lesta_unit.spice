@@ -8,7 +8,4 @@
 xra a b vss sky130_fd_pr__res_high_po_2p85 l=25.08
 xrb a b vss sky130_fd_pr__res_high_po_2p85 l=25.08
 xrc a b vss sky130_fd_pr__res_high_po_2p85 l=25.08
-
-* estimated wire load of the link to the next unit
-cw_b b vss 2f
 .ends lesta_unit

@@ -408,7 +408,7 @@ vertical axis (x = 0) and wires them with short metal2 and metal3 runs. Each blo
 script, which places the kit's device generators and wires them. The bias block sits above
 stage 1, so the replica pair and the real pair share the summing nodes over a few microns.
 The CMFB sits between the stages, and stage 2 with its Miller capacitors is at the bottom.
-vdd and vss run on metal4 straps at the two sides. The cell is 44515 um2.
+vdd and vss run on metal4 straps at the two sides. The cell is 45501 um2.
 
 The matching choices are made in the block scripts, where comments say so:
 
@@ -435,6 +435,49 @@ outp, outn   190.6, 190.6 beside the 2 pF load
 tail         589.2        the pair's well on the tail
 vbp          709.8
 ============ ============ ============================================
+
+lesta_fb (layout/lesta_fb.tcl, 22754 um2) is three rows of 53 res_high_po_2p85 strips,
+abutted on their guard rings, with the tap switches above them. Each unit is a cell of three
+strips side by side whose heads join in metal1; cell j of a row spans columns 3j - 1 to 3j + 1,
+and Ri's strips hold the middle three columns. The matching is set in the script's table and
+checked by it when it runs:
+
+- Every segment of the outn string (2.5, 2.5, 5 and 10 kohm) has its cells' centroid on the
+  array's centre in both axes. Ri of each side is one strip in each row of the middle columns,
+  with its column sum zero, so each tap's Rf/Ri shares that centroid.
+- The outp string is the mirror image of the outn string, and the xn side's Ri is the xp side's
+  turned by 180 degrees, so both sides share the centroid too. The three strips on the middle
+  block's diagonal, the two cells beside it in the middle row and the rows' end columns are
+  dummies.
+- Among the orders that keep every centroid, scripts/fb_array.py searched for the least wiring
+  (fixed seeds). Links between neighbouring cells of a row are metal1 bars, and the rest run in
+  metal4 to one metal3 track a net, in the mirror image for the outp string.
+- The tap switches stand in mirrored rows on the summing-node side, the widest next to the axis.
+  Each summing node gathers its Ri strips through metal2 lanes of equal length (one strip a row
+  on each side) and reaches its drain bus by a riser of mirrored length.
+
+lesta_ccsw (layout/lesta_ccsw.tcl, 5880 um2) is drawn in two halves mirrored about the axis of
+stage 2: each leg's MIM and nulling resistor, its series switch, charge-cancelling dummy and hold
+switch on the outp half, their mirror images on the outn half, and the hold level's diode and
+resistor with the complements on the axis. Leg b's MIMs are two 22.77 um units a side (the
+generator's limit is 30 um).
+
+The extraction of both blocks (signoff extract, 2026-12-26) against the wire loads that their
+schematics carried before they were drawn:
+
+=================== ============= =========== ===========================================
+Net                 extracted, fF estimate, fF Note
+=================== ============= =========== ===========================================
+xp, xn              62.6, 63.3    10          9.7 and 11.4 to ground; 21 to t8 through s8
+string inner nodes  10.4 mean     2           23.4 at most
+t8p, t14p, t20p     45.4, 34.4,   2           with each open switch's drain-source
+                    21.6                      coupling to xp
+outp, outn (fb)     9.1, 9.1      10
+d1p, d1n (legs)     13.0, 13.0    none        3.7 to ground, the rest to each leg's k net
+map, mbp            74.1, 118.9   5           14.3 and 23.8 to ground, the MIM's plate
+h                   13.2          5           7.5 to ground
+open_a, open_b      23.0, 20.5    5           9.3 and 10.0 to ground
+=================== ============= =========== ===========================================
 
 The model
 ---------

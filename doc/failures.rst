@@ -384,3 +384,77 @@ an hd3 run took about 1.5 times its CPU time with eight at a time. Fix: the Make
 drawn core first, then shares the cores between lesta and lesta_crossings (signoff's -j), and
 the hd3 bench keeps four periods on 2 ns steps (figures within 0.01 dB). CI then took 1302 s
 and 141 CPU minutes (02:12 UTC), and 1499 s and 163 CPU minutes in a second run (02:56 UTC).
+
+Half the tap switches' fingers left floating
+--------------------------------------------
+
+The first drawing of lesta_fb joined only the gate contacts above the channel, as the core's
+scripts do at l = 0.6 um. At l = 0.15 um the kit's generator puts every other finger's contact
+below the channel even with botc 0, so LVS found 16 switches against 8, half of them with a
+floating gate. Fix: a second metal1 strap joins the lower contacts, its via kept low over the
+ring's li, and a metal3 riser ties it to the upper strap. lesta_ccsw's series switches (nf = 2)
+met the same placement and join their two fingers with a poly bar.
+
+A tap riser on a gate via
+-------------------------
+
+Each tap first climbed to its switch's source bus at the device's centre, which is where the
+gate's lower via stack sits, so the metal2 riser shorted every tap net to its gate line (LVS:
+port tap8 with two switch sources and four resistor ends). Fix: the riser climbs in the 1 um gap
+on the switch's outer side.
+
+Ring contacts at shared corners
+-------------------------------
+
+Resistor rows abutted on their guard rings, and tap switches abutted one another, brought two
+rings' contacts 0.17 um apart at each shared corner (mcon.2), and the 8 um switch beside a 7 um
+one overlapped its ring only in part ("can't abut or partially overlap between subcells").
+Fix: the rows' side contacts cover 90% of the side, and the switches stand 1 um apart. In
+lesta_ccsw, only devices of one height share rings, and of four abutted devices only the outer
+two carry ring contacts.
+
+A unit array that cost 3.4 deg of differential margin
+-----------------------------------------------------
+
+The first lesta_fb stacked each unit's three strips in one column, one strip a row, joined by
+two 61 um metal4 lanes, with one metal3 track a link. LVS and DRC passed, but the string's inner
+nodes carried 25 fF each (2 fF estimated), and the 20 dB margin at sf -40 C with 12 uA fell from
+59.6 to 55.6 deg (56.2 with the lanes narrowed and the mirrored tracks kept apart), against a
+55 deg row. Fix: each unit is three strips side by side in one row, whose heads join in metal1,
+and the cells' order (every segment still on the array's centre) was searched for the least
+wiring (scripts/fb_array.py). The inner nodes carry 10 fF on average, and the margin there is
+57.7 deg with both blocks drawn (signoff sim, 2026-12-26).
+
+A parallel pair that LVS would not merge
+----------------------------------------
+
+The first searched order put the 2.5 kohm segment's parallel pair between its two single
+units. LVS merges units in series and pairs in parallel, but not a unit with a pair, so the
+layout kept 16 resistors against the schematic's 14. Fix: the search keeps each pair last in
+its segment, where the schematic has it.
+
+MIMs over 30 um
+---------------
+
+The kit's MIM generator draws no capacitor over 30 um: asked for 32.2 um it prints a warning and
+draws a smaller one. Leg b's 2.1 pF MIMs are two 22.77 um units a side, and the schematic lists
+them as drawn. xrh, 120 um of res_high_po_0p69, is four 30 um segments in series, which adds the
+ends' resistance (2% at tt, 0.9 mV on the hold level).
+
+A mirrored twin placed on its own copy
+--------------------------------------
+
+In lesta_ccsw a second generator call with the same parameters reuses the first one's cell, and
+Magic refused to place the outn twin where the outp one's flipped copy would overlap it exactly
+("can't place a cell on an exact copy of itself"). Fix: the twin is placed directly on its
+mirrored box and then flipped in place.
+
+Small metal1 on unused gate contacts
+------------------------------------
+
+The generator's unused lower gate contacts on the l = 0.15 um devices of lesta_ccsw are 0.067
+um2 of metal1, under the 0.083 um2 minimum (met1.6). Fix: each unused pad is grown to 0.29 x
+0.36 um on both halves. A vdd via on a PMOS n-tap ring also stuck out 0.075 um below the ring
+and left a notch to the source strap (met1.2), and moved up onto the ring. The hold level's
+resistor ring on the diode's ring broke licon.2 where their widths differ, and the two stand
+0.8 um apart.

@@ -149,11 +149,11 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | runs every bench once at the typical corner on the schematic and prints its figures, every gain step's among them; a miss listed in signoff/pending is reported, any other miss or a simulation error fails |
-| `make test` | runs the unit tests, draws the core into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/, then writes the datasheet into build/datasheet (what CI runs; it leaves the clone unchanged) |
-| `make layout` | draws lesta_core and its four blocks with Magic into build/layout |
-| `make picture` | redraws doc/lesta_core_layout.png from build/layout (KLayout's Python module) |
+| `make test` | runs the unit tests, draws every analog block into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/, then writes the datasheet into build/datasheet (what CI runs; it leaves the clone unchanged) |
+| `make layout` | draws lesta_core and its four blocks, lesta_fb and lesta_ccsw with Magic into build/layout |
+| `make picture` | redraws the layout pictures doc/lesta_core_layout.png, doc/lesta_fb_layout.png and doc/lesta_ccsw_layout.png from build/layout (KLayout's Python module) |
 | `make noise-split` | prints each block's share of the noise at 1 MHz at the five locked corners |
-| `make mode-crossings` | runs both mode benches on the extracted core at the seven crossings that signoff/lesta_crossings.toml leaves out, into build/mode-crossings |
+| `make mode-crossings` | runs both mode benches on the extracted blocks at the seven crossings that signoff/lesta_crossings.toml leaves out, into build/mode-crossings |
 | `make datasheet` | refreshes doc/datasheet.rst and its curves in doc/datasheet/ from the last run of signoff/lesta.toml in build/signoff/lesta |
 
 While you design, run one bench at one corner, for example
@@ -221,6 +221,24 @@ its integrating MIM capacitor over the block's middle. vdd and vss run on metal4
 sides. The cell is 45501 µm² (the figure lesta_core.area_um2 of signoff/lesta_core.toml). The matching choices are stated in the scripts' comments
 and in doc/design_notes.rst.
 
+![lesta_fb layout](doc/lesta_fb_layout.png)
+
+lesta_fb is three rows of 53 res_high_po strips with the tap switches above them, in mirrored
+rows on the summing-node side. Each 1 kΩ unit is a cell of three strips side by side, and Ri
+is one strip in each row of the middle three columns. Every segment's cells have their centroid
+on the array's centre, where Ri's is, and the outp string is the outn string's mirror image, so
+each tap's ratio and both sides share one centroid; the script checks the centroids when it
+runs. The cells' order is the one with the least wiring that scripts/fb_array.py found among
+those that keep the centroids. The cell is 22754 µm² (lesta_fb.area_um2 of
+signoff/lesta_fb.toml).
+
+![lesta_ccsw layout](doc/lesta_ccsw_layout.png)
+
+lesta_ccsw is drawn in two halves mirrored about the axis of stage 2: each leg's MIM and
+nulling resistor, series switch, charge-cancelling dummy and hold switch, with the hold level
+and the complements on the axis. The cell is 5880 µm² (lesta_ccsw.area_um2 of
+signoff/lesta_ccsw.toml).
+
 ## Files
 
 | Folder | Contents |
@@ -228,20 +246,23 @@ and in doc/design_notes.rst.
 | circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb, lesta_ccsw and the top lesta |
 | benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, first_us.ngs, the first microsecond's excursions that both mode decks source, hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
 | rtl/ | lesta_ctrl.sv, the gain-step control logic (synthesisable SystemVerilog) |
-| layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias and lesta_core, and draw.tcl, their few shared procedures |
+| layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias, lesta_core, lesta_fb and lesta_ccsw, and draw.tcl, their few shared procedures |
 | model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
-| scripts/ | typical.sh (`make`), noise_split.py, render_layout.py, which writes the layout picture, and datasheet.py, which writes the datasheet |
-| signoff/ | lesta.limits.toml (locked copy of the specification's limits), lesta.toml, lesta_crossings.toml, lesta_core.toml and pending |
+| scripts/ | typical.sh (`make`), noise_split.py, render_layout.py, which writes the layout pictures, fb_array.py, the search that chose the order of lesta_fb's cells (its result is the table in layout/lesta_fb.tcl), and datasheet.py, which writes the datasheet |
+| signoff/ | lesta.limits.toml (locked copy of the specification's limits), lesta.toml, lesta_crossings.toml, lesta_core.toml, lesta_fb.toml, lesta_ccsw.toml and pending |
 | tests/ | unit tests of hd3_fft.py and of the model with their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | datasheet.rst with its curves in datasheet/ (generated), design_notes.rst, design_review.rst, failures.rst and the layout picture |
+| doc/ | datasheet.rst with its curves in datasheet/ (generated), design_notes.rst, design_review.rst, failures.rst and the layout pictures |
 
-Every capacitor named `cw_` is an estimated wire load, and only lesta_fb, lesta_ccsw and
-lesta_unit, which stay schematics, have them. These are the only ideal elements in the circuits. Every MOSFET has
-junction areas and perimeters, and every matched copy is a repeated instance, never `m=`.
+The circuits hold no ideal element: every block is drawn, and its wiring comes from extraction.
+Every MOSFET has junction areas and perimeters, and every matched copy is a repeated instance,
+never `m=`.
 
-Three planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
-of the project: the string's segment between the 14 and 20 dB taps cut to four units, so Rf at 20 dB is nine units, caught by the row function_tt; Miller
-capacitors sized for twice the kit's MIM density in the schematic and the layout, which moves the
-model's gain-bandwidth from 202 to 363 MHz at tt (the model bench on a patched copy, 2026-12-25,
-in doc/design_notes.rst) and is caught by the row pm_dm of signoff/lesta_core.toml; and a lower input-quad row linked to the wrong stage-1 trunk in the
-layout script, caught by LVS.
+Four planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
+of the project: the 14 and 20 dB tap routes crossed in lesta_fb's layout script, so that the
+20 dB step has Rf of 5 kΩ, caught by the row function_tt; the schematic's string with the
+segment between the 14 and 20 dB taps cut to four units, caught by the LVS of
+signoff/lesta_fb.toml, since the rows simulate the drawn network; Miller capacitors sized for
+twice the kit's MIM density in the schematic and the layout, which moves the model's
+gain-bandwidth from 202 to 363 MHz at tt (the model bench on a patched copy, 2026-12-25, in
+doc/design_notes.rst) and is caught by the row pm_dm of signoff/lesta_core.toml; and a lower
+input-quad row linked to the wrong stage-1 trunk in the layout script, caught by LVS.
