@@ -543,6 +543,8 @@ figures come from operating points and .ac runs of circuits/lesta.spice on the s
      - Run at sf -40 C with 12 uA, 20 dB (schematic): the three open switches cost 2.3 deg, the
        10 kohm of string beyond the closed tap 1.7 deg, the closed switch 0.4 deg. The switches
        are now sized to their Ron budget (1% of Rf at ss 85 C, 1.62 V): 128, 56, 28 and 14 um.
+       Drawn, the network costs about 2 deg more there (doc/design_notes.rst, "What drawing
+       moved").
      - pm_dm and stepN_pm_dm at every corner and crossing.
    * - R5
      - The noise deck found its spectra by plot number.
@@ -579,9 +581,10 @@ figures come from operating points and .ac runs of circuits/lesta.spice on the s
      - Placing lesta_fb and lesta_ccsw inside lesta_core's layout would break its LVS and hide
        their layout keys.
      - serious
-     - lesta_core.tcl draws the core alone; the two blocks will be leaves with their own
-       configurations when they are drawn.
-     - Pending rows drawn_lesta_fb and drawn_lesta_ccsw.
+     - lesta_core.tcl draws the core alone; lesta_fb and lesta_ccsw are leaves drawn by their
+       own scripts, each with its layout key in signoff/lesta.toml and
+       signoff/lesta_crossings.toml and its own configuration of kind analog.
+     - DRC and LVS of signoff/lesta_core.toml, lesta_fb.toml and lesta_ccsw.toml.
    * - X4
      - A flow that runs only as a command bench leaves the mode benches without its netlist.
      - serious

@@ -293,3 +293,14 @@ proc land {strips y} {
 
 # Gate strips of a device, left to right
 proc gates {inst} {concat [dict get $::M($inst) gtop] [dict get $::M($inst) gbot]}
+
+# Paint a rectangle or a via stack and its mirror image about x = 0 (the blocks drawn as two
+# mirrored halves paint all their wiring through these)
+proc mirror_rect {layer x1 y1 x2 y2} {
+    draw::rect $layer $x1 $y1 $x2 $y2
+    draw::rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+proc mirror_via {from to x y {w 0} {h 0}} {
+    draw::via $from $to $x $y $w $h
+    draw::via $from $to [expr {-$x}] $y $w $h
+}

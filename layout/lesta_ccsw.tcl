@@ -24,14 +24,6 @@ proc flip {inst} {
 # The outp half is drawn left of x = 0 and the outn half is its mirror image. Wiring is painted
 # through mirror_rect and mirror_via, and each outn device is the flipped copy of its outp twin,
 # so both halves get the same metal by construction.
-proc mirror_rect {layer x1 y1 x2 y2} {
-    draw::rect $layer $x1 $y1 $x2 $y2
-    draw::rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-proc mirror_via {from to x y {w 0} {h 0}} {
-    draw::via $from $to $x $y $w $h
-    draw::via $from $to [expr {-$x}] $y $w $h
-}
 proc mirror_wire {layer w args} {
     draw::wire $layer $w {*}$args
     set m {}

@@ -5,14 +5,6 @@ set t0 [::tcl::clock::milliseconds]
 
 # The outp half is drawn left of x = 0 and the outn half is its mirror image. Wiring is painted
 # through mirror_rect and mirror_via, so both halves get the same metal by construction.
-proc mirror_rect {layer x1 y1 x2 y2} {
-    draw::rect $layer $x1 $y1 $x2 $y2
-    draw::rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-proc mirror_via {from to x y {w 0} {h 0}} {
-    draw::via $from $to $x $y $w $h
-    draw::via $from $to [expr {-$x}] $y $w $h
-}
 
 # Place a device pair: the outn one with its inner edge u from the axis, the outp one mirrored
 proc mirror_dev {left right type u y args} {
