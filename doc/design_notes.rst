@@ -33,7 +33,7 @@ still the largest transistor share. Their overdrive is bounded by the stage-1 no
 at Vgs2 (about 0.5 V) and must leave the loads saturated at ff_hot. The tail, stage 2, the CMFB
 and the replica pair on the summing nodes each give under 0.05%.
 
-The noise on the extracted core at 1 MHz, from the run named in the README, is given there for
+The noise at 1 MHz on the extracted blocks, from the run named in the README, is given there for
 every locked corner.
 
 Crossings
@@ -42,7 +42,7 @@ Crossings
 signoff/lesta_crossings.toml holds ten corners beyond the locked five, with the
 specification's limits on noise, gain, bandwidth, both phase margins, HD3, the transient gain
 and the start-up error, on the extracted core with lesta_fb and lesta_ccsw as schematics. The
-figures are from the CI run named in the README (2026-12-25 20:05 UTC, SIGNOFF PASS) and are at
+figures are from the CI run of 2026-12-25 20:05 UTC (SIGNOFF PASS) and are at
 20 dB. HD3 is at 400 mVpp and 1 MHz, CM is the output common-mode error after power-up, and the
 bias current is 10 uA unless the corner names it.
 
@@ -479,6 +479,55 @@ h                   13.2          5           7.5 to ground
 open_a, open_b      23.0, 20.5    5           9.3 and 10.0 to ground
 =================== ============= =========== ===========================================
 
+**What drawing moved.** The rows with the least margin before lesta_fb and lesta_ccsw were
+drawn (CI run of 2026-12-26 02:12 UTC, the extracted core with the schematic network and legs;
+the 8 dB HD3 at fs 85 C from `signoff sim` on that commit, 2026-12-26) and after (CI run of
+2026-12-26 05:54 UTC, every block extracted):
+
+================================================ ============== ============== =========
+Row                                              before         after          limit
+================================================ ============== ============== =========
+26 dB gain at 100 kHz, fs 85 C                   25.67 dB       25.67 dB       >= 25.52
+26 dB tone error, mode bench, fs 85 C            0.381 dB       0.376 dB       <= 0.5
+pm_dm at 20 dB, sf -40 C with 12 uA              59.6 deg       57.7 deg       >= 55
+pm_cm at 20 dB, fs 85 C                          51.4 deg       51.5 deg       >= 50
+8 dB HD3 at 400 mVpp and 1 MHz, fs 85 C          -83.6 dBc      -83.4 dBc      <= -60
+8 dB CMRR, worst of 30 samples at five corners   55.6 dB        51.5 dB        >= 50
+output CM error over mismatch, 12 uA crossings   7.40 mV        7.40 mV        <= 20
+================================================ ============== ============== =========
+
+No row is lost. The differential margin falls by 1.9 deg at its worst crossing: the string's
+inner nodes carry about 10 fF of wiring each against the 2 fF estimated, and a run that raised
+each unit's link load in the schematic from 2 to 22 fF had cost 4.9 deg there (2026-12-26). The
+first drawing of lesta_fb, with each unit's strips stacked in one column, cost 3.4 deg and was
+redrawn (doc/failures.rst). The 8 dB CMRR's worst sample is sample 17 at every corner, 51.5 to
+52.1 dB; its next worst is 59 dB. The same seeds on the schematic of every block give 51.8 dB at
+tt (sample 19) against 52.0 dB on the layout (sample 17, `signoff sim`, 2026-12-26), so the
+worst sample is of the same size on the schematic at tt, and the step from 55.6 dB follows how
+the seeds fall on the devices of the netlist that is simulated. The row keeps 1.5 dB over the
+worst of its 150 samples. The legs' extracted capacitance is 4.7% above the schematic's (3.548
+against 3.388 pF at tt, bench ccsw_rz), which lowers the crossover at 8 and 14 dB: the 8 dB
+margin at sf -40 C with 12 uA rose from 79.6 to 80.6 deg.
+
+`make mode-crossings` on the clone of that run, after it (2026-12-26 06:13 UTC, 5 min 34 s on
+eight cores), meets every row that the mode benches feed at the seven other crossings:
+
+=============================== ========== ========== =========== ===========
+Crossing                        mode gain  mode_all   CM from     CM in the
+                                error, dB  gain, dB   1 us, mV    first us, mV
+=============================== ========== ========== =========== ===========
+ss -40 C, 1.98 V                0.148      0.148      0.06        8.9
+ff 85 C, 1.62 V                 0.249      0.249      0.67        13.5
+ss -40 C, res and cap low       0.153      0.153      0.75        7.5
+ff 85 C, res and cap high       0.229      0.229      0.63        10.2
+sf -40 C, 12 uA                 0.131      0.131      6.46        52.6
+ff -40 C, 12 uA                 0.181      0.181      0.21        11.9
+ss 85 C, 8 uA                   0.176      0.176      0.71        9.3
+=============================== ========== ========== =========== ===========
+
+In CI the first-microsecond CM excursion is 23.9 mV (mode) and 26.1 mV (mode_all) at sf -40 C,
+16.9 mV at fs 85 C and 15.1 mV at ff_hot, against 24.9, 27.1, 17.7 and 15.3 mV before drawing.
+
 The model
 ---------
 
@@ -487,7 +536,7 @@ its nulling-resistor zero and pole, the summing node with Ri + Rs, Rf and the co
 capacitance, the noise of the resistors and of the core referred to the input, and the third
 harmonic of the pair and of the output stage. model/bench.py is the command bench ``model`` of
 signoff/lesta.toml. At each corner it runs six short decks (model/decks/) on the cells that
-signoff hands it, the extracted core and the feedback schematic, and reads only their terminals:
+signoff hands it, the extracted core and feedback network, and reads only their terminals:
 
 ============== ================================================================================
 Deck           What it gives the model

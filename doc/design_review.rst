@@ -9,9 +9,9 @@ built and the run that covers it. The rows of the specification are named by the
 signoff/lesta.limits.toml; cm_crossover and startup_mismatch are the project's own rows in
 signoff/lesta.toml. Node voltages in the fix column come from operating points of
 circuits/lesta.spice with the common fixture at the locked corners, made with scratch decks that
-are not kept. Row figures are from the run named in the README, except those marked as the first
-cut's, which come from the first whole run of signoff/lesta.toml on the schematic (2026-12-25,
-before the drawn core).
+are not kept. Row figures are from the sign-off runs that were current when each row was
+written (the README names the latest), except those marked as the first cut's, which come from
+the first whole run of signoff/lesta.toml on the schematic (2026-12-25, before the drawn core).
 
 Findings on the plan
 --------------------
@@ -173,7 +173,7 @@ Findings on the first cut
 
 The first cut was read again against its benches, with `signoff sim` runs of the project's own
 benches on a scratch copy with extra corners. The figures in the fix column are from the runs
-named in the README and in doc/design_notes.rst.
+that the README and doc/design_notes.rst named when the rows were written.
 
 .. list-table::
    :header-rows: 1
@@ -508,7 +508,8 @@ The first cut of the gain steps was read as a designer would, and the remaining 
 given with the specification and the project to a fresh reviewer who hunted faults between its
 parts by reading. The fixes below were built before lesta_fb and lesta_ccsw are drawn. Scratch
 figures come from operating points and .ac runs of circuits/lesta.spice on the schematic
-(2026-12-25, not kept); row figures come from the run named in the README.
+(2026-12-25, not kept); row figures come from the runs that the rows name, or else from the run
+that the README named when the row was written.
 
 .. list-table::
    :header-rows: 1

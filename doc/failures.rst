@@ -419,11 +419,12 @@ A unit array that cost 3.4 deg of differential margin
 The first lesta_fb stacked each unit's three strips in one column, one strip a row, joined by
 two 61 um metal4 lanes, with one metal3 track a link. LVS and DRC passed, but the string's inner
 nodes carried 25 fF each (2 fF estimated), and the 20 dB margin at sf -40 C with 12 uA fell from
-59.6 to 55.6 deg (56.2 with the lanes narrowed and the mirrored tracks kept apart), against a
+59.6 to 55.6 deg (56.2 with the lanes narrowed and the mirrored tracks kept apart; signoff sim
+runs, 2026-12-26), against a
 55 deg row. Fix: each unit is three strips side by side in one row, whose heads join in metal1,
 and the cells' order (every segment still on the array's centre) was searched for the least
 wiring (scripts/fb_array.py). The inner nodes carry 10 fF on average, and the margin there is
-57.7 deg with both blocks drawn (signoff sim, 2026-12-26).
+57.7 deg with both blocks drawn (CI run of 2026-12-26 05:54 UTC).
 
 A parallel pair that LVS would not merge
 ----------------------------------------

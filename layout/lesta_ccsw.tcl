@@ -166,6 +166,8 @@ foreach i {xsbp xqbp xqap xsap} {
 }
 
 # Wire d1p: the switches' single drain strips and both strips of each dummy
+# Extracted, d1p and d1n carry 13 fF each, 3.7 of it to ground and the rest to the legs' k
+# nets; the schematic estimated none there.
 via_on [lindex [dict get $M(xsbp) sd] 1] $y_d1
 via_on [lindex [dict get $M(xsap) sd] 1] $y_d1
 foreach i {xqbp xqap} {

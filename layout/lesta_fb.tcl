@@ -197,7 +197,10 @@ foreach {c r} {-1 -1 0 0 1 1} {tie_dummy $c $r}
 # the three strips on the diagonal are dummies. So Ri, every tap's Rf and both sides share
 # one centroid. Each strip's top head is on its summing node and its bottom head on its input.
 # Four metal2 lanes a column take the heads out of the array, up to the summing nodes and
-# down to the inputs, without crossing another strip's via.
+# down to the inputs, without crossing another strip's via. Each side has one strip a row, so
+# xp and xn get lanes of equal length; extracted, they carry 62.6 and 63.3 fF with their
+# switches' wiring, against the 10 fF that the schematic estimated, and the string's inner
+# nodes about 10 fF against 2.
 #   column row summing input  up-lane down-lane
 set ri {
     -1  1  xp  inp  0 1

@@ -49,28 +49,26 @@ changes the step make-before-break, one switch action a clock, and resets to 20 
 
 ## Results
 
-The tables give the figures of the CI run of 2026-12-26 02:12 UTC on a clean clone (`.ci/run`, signoff
+The tables give the figures of the CI run of 2026-12-26 05:54 UTC on a clean clone (`.ci/run`, signoff
 1.6c), as `signoff run signoff/lesta.toml` left them in build/signoff/lesta/spec. That run ends
-in SIGNOFF PASS for lesta, lesta_core and lesta_crossings. lesta_core is the extracted layout
-(Magic, wiring capacitance), its CMFB's slow path included. lesta_fb and lesta_ccsw are
-schematics with estimated wire loads, so signoff marks each row "met on the schematic", and
-every analog figure below is of the extracted core with the schematic network and legs. Each
-figure is the worst over the five locked corners, with the corner where it falls, and CMRR is
-the worst of 30 mismatch samples at each corner. The 20 dB column holds the specification's
-locked rows; the other steps' rows are in signoff/lesta.toml under stepN_ names, with the same
-limits.
+in SIGNOFF PASS for lesta, lesta_core, lesta_fb, lesta_ccsw and lesta_crossings. Every analog
+block is drawn, and every row runs on the extracted layout of lesta_core, lesta_fb and
+lesta_ccsw (Magic, wiring capacitance). Each figure is the worst over the five locked corners,
+with the corner where it falls, and CMRR is the worst of 30 mismatch samples at each corner.
+The 20 dB column holds the specification's locked rows; the other steps' rows are in
+signoff/lesta.toml under stepN_ names, with the same limits.
 
 | Row | Limit | 8 dB | 14 dB | 20 dB | 26 dB |
 |---|---|---|---|---|---|
 | gain at 100 kHz, dB | nominal ± 0.5 | 7.82 ff_hot | 13.84 ff_hot | 19.83 ff_hot | 25.78 ff_hot |
-| bandwidth, −3 dB, MHz | ≥ 10 | 21.0 ss_hot | 23.8 ss_hot | 26.3 ss_hot | 13.6 ss_hot |
-| pm_dm, differential loop, deg | ≥ 55 | 75.2 ff_cold | 70.5 ff_cold | 62.9 ss_cold | 68.6 ss_cold |
-| pm_cm, common-mode loop, deg | ≥ 50 | 75.4 ss_cold | 67.1 ff_hot | 53.8 ff_hot | 54.6 ff_hot |
+| bandwidth, −3 dB, MHz | ≥ 10 | 20.1 ss_hot | 23.2 ss_hot | 26.4 ss_hot | 14.1 ss_hot |
+| pm_dm, differential loop, deg | ≥ 55 | 75.4 ff_hot | 70.0 ff_cold | 61.0 ss_cold | 66.8 ss_cold |
+| pm_cm, common-mode loop, deg | ≥ 50 | 75.9 ss_cold | 67.6 ff_hot | 53.8 ff_hot | 54.6 ff_hot |
 | noise at 1 MHz, input-referred, nV/√Hz | ≤ 18 | 11.93 ss_hot | 10.59 ss_hot | 9.92 ss_hot | 9.58 ss_hot |
-| hd3 at 400 mVpp and 1 MHz, dBc | ≤ −60 | −85.5 ff_hot | −97.4 ff_hot | −101.6 ff_hot | −99.4 ss_hot |
-| cmrr at 1 MHz, dB | ≥ 50 | 55.6 ff_cold #16 | 61.4 ff_cold #17 | 67.3 ff_cold #17 | 72.7 ff_hot #11 |
+| hd3 at 400 mVpp and 1 MHz, dBc | ≤ −60 | −85.3 ff_hot | −97.3 ff_hot | −101.4 ff_hot | −99.2 ff_hot |
+| cmrr at 1 MHz, dB | ≥ 50 | 51.5 ss_cold #17 | 57.2 ss_cold #17 | 62.5 ss_cold #17 | 68.4 ss_cold #17 |
 | DC output CM error, mV (startup at 20 dB, own rows at the others) | ≤ 20 | 5.69 ff_hot | 5.67 ff_hot | 5.66 ff_hot | 5.66 ff_hot |
-| idd at tt, mA (printed at each step) | ≤ 2 | 1.677 | 1.677 | 1.678 | 1.678 |
+| idd at tt, mA (printed at each step) | ≤ 2 | 1.676 | 1.677 | 1.677 | 1.678 |
 
 The nominal gains are 7.96, 13.98, 20 and 26.02 dB. The rows that hold the whole circuit and
 the logic are these.
@@ -81,23 +79,25 @@ the logic are these.
 | function, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.83 | ff_hot | met |
 | startup, output common-mode error | ≤ 20 mV | 5.66 | ff_hot | met |
 | startup_mismatch (own row) | ≤ 20 mV in 30 samples a corner | 9.44 | ff_hot, sample 11 | met |
-| cm_crossover (own row) | ≤ 15 MHz | 9.5 | ff_cold | met |
+| cm_crossover (own row) | ≤ 15 MHz | 9.4 | ff_cold | met |
 | model_noise, model against transistors | ≤ 1.5 dB | 0.017 | ss_hot | met |
 | mode_gain_tt, gain error after each change, codes 2, 3, 1, 0, 2 | ≤ 0.5 dB | 0.18 | tt | met |
 | mode_gain, the same at every corner | ≤ 0.5 dB | 0.26 | ff_hot | met |
-| mode_cm, output CM deviation from 1 µs after each change (own row) | ≤ 20 mV | 0.72 | ss_cold | met |
+| mode_cm, output CM deviation from 1 µs after each change (own row) | ≤ 20 mV | 0.73 | ss_cold | met |
 | mode_all_gain, gain error over the other eight changes (own row) | ≤ 0.5 dB | 0.26 | ff_hot | met |
-| mode_all_cm, output CM deviation over them (own row) | ≤ 20 mV | 1.07 | ss_cold | met |
+| mode_all_cm, output CM deviation over them (own row) | ≤ 20 mV | 1.08 | ss_cold | met |
 | mode_all_gates, switch gates against the code table (own row) | 0 | 0 | every corner | met |
 | logic_sequence, failed checks of the logic's testbench (RTL, Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs from reset on (RTL, Icarus) | 0 | 0 | | met |
 
 The aims, printed as stretch rows that gate nothing: the output CM error of every
-startup_mismatch sample is at most 9.44 mV (aim 15, met); pm_cm is at least 57.8° at 8 and
+startup_mismatch sample is at most 9.44 mV (aim 15, met); pm_cm is at least 58.9° at 8 and
 14 dB at every corner and crossing, and at 20 and 26 dB 53.8° and 54.6° at ff_hot (aim 55,
-missed; 51.4° and 52.8° at fs 85 C). The mode
-benches print the largest output CM excursion within the first microsecond after a change: 15.3
-mV at most at the locked corners (ff_hot, mode_all), against an aim of 20 mV.
+missed; 51.5° and 52.9° at fs 85 C). The mode benches print the largest output CM excursion
+within the first microsecond after a change: 15.1 mV at most at the locked corners (ff_hot,
+mode_all), against an aim of 20 mV. The worst CMRR at 8 dB is one sample, #17, at every corner
+(51.5 to 52.1 dB); the next is 59 dB. doc/design_notes.rst shows that the schematic draws such
+a sample with the same seeds, and what drawing lesta_fb and lesta_ccsw moved.
 
 The noise at 1 MHz at 20 dB is 8.69 nV/√Hz at tt, 7.55 at ss_cold, 9.92 at ss_hot, 7.25 at
 ff_cold and 9.53 at ff_hot, so the stretch row (10 nV/√Hz) is met at every locked corner, by
@@ -110,21 +110,26 @@ build/datasheet.
 
 signoff/lesta_crossings.toml holds ten more corners (the lvt PMOS at its slow cold and fast hot
 ends, both supply ends, passives against transistors, and the bias current at 8 and 12 µA), on
-the extracted core, and runs every step there, and both mode benches at sf −40 C and at fs 85 C
-with 10 and 12 µA. In the run above it ends in SIGNOFF PASS. The least margins of all are there:
-pm_cm 51.4° at fs 85 C (20 dB), pm_dm 59.6° at sf −40 C with 12 µA (20 dB), the 26 dB gain at
-25.67 dB at fs 85 C (limit 25.52), and the 26 dB tone error of the mode bench, 0.381 dB at fs 85
-C (row 0.5). The output CM error over 30 mismatch samples at the two 12 µA crossings is at most
-7.40 mV at 8 and 20 dB (rows step8_cm_error_mismatch and cm_error_mismatch, 20 mV). The stretch
-row is missed at two crossings (10.18 and 10.43 nV/√Hz), and the first-microsecond CM
-excursion reaches 27.1 mV at sf −40 C. `make mode-crossings` runs both mode benches at the seven
-other crossings; its figures, with a 53.4 mV first-microsecond excursion at sf −40 C with 12 µA,
-are in doc/design_notes.rst. signoff/lesta_core.toml signs off the drawn core alone: zero DRC
-errors, an LVS match, and the differential phase margin at tt, ss_hot and ff_cold.
+the extracted blocks, and runs every step there, and both mode benches at sf −40 C and at fs
+85 C with 10 and 12 µA. In the run above it ends in SIGNOFF PASS. The least margins of all are
+there: pm_cm 51.5° at fs 85 C (20 dB), pm_dm 57.7° at sf −40 C with 12 µA (20 dB), the 26 dB
+gain at 25.67 dB at fs 85 C (limit 25.52), and the 26 dB tone error of the mode bench, 0.376 dB
+at fs 85 C (row 0.5). The output CM error over 30 mismatch samples at the two 12 µA crossings is
+at most 7.40 mV at 8 and 20 dB (rows step8_cm_error_mismatch and cm_error_mismatch, 20 mV). The
+stretch row is missed at two crossings (10.18 and 10.43 nV/√Hz), and the first-microsecond CM
+excursion reaches 26.1 mV at sf −40 C. `make mode-crossings` runs both mode benches at the seven
+other crossings; its figures, with a 52.6 mV first-microsecond excursion at sf −40 C with
+12 µA, are in doc/design_notes.rst. signoff/lesta_core.toml signs off the drawn core alone: zero
+DRC errors, an LVS match, and the differential phase margin at tt, ss_hot and ff_cold.
+signoff/lesta_fb.toml and signoff/lesta_ccsw.toml sign off the feedback network and the legs
+alone, each with zero DRC errors, an LVS match and one row at tt, ss_hot and ff_cold: the
+network's closed-loop gain around an ideal amplifier within 0.071 dB of 20 log(Rf/Ri) at every
+step (row 0.15 dB), and the legs' equivalent nulling resistance at 8 dB at least 753 Ω (row
+650 Ω, which keeps the compensation's zero in the left half-plane with the fixed leg).
 
 signoff/pending lists what is not met or not built yet, with its reason: the stretch row's two
-misses at the crossings and the two missed aims, which gate nothing, the blocks not drawn yet
-(lesta_fb, lesta_ccsw), the logic's hardening and planted fault, the model and the datasheet over
+misses at the crossings and the two missed aims, which gate nothing, the logic's hardening and
+planted fault, the model and the datasheet over
 the steps, and the checks that the review of the gain steps asked for and that are not run yet.
 
 ## Model
@@ -158,12 +163,13 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
-which runs `make test`, took 1302 s (22 minutes) and 141 CPU minutes on eight cores in the run above (a second run
-on the same circuit, at 02:56 UTC, took 1499 s and 163 CPU minutes), most
-of it the mismatch samples, the mode benches and the four-step HD3 transients on the extracted
-core. `make signoff` runs the drawn core's configuration first and then lesta and
-lesta_crossings side by side, five eighths of the cores to lesta, so that no more ngspice runs
-than cores are under way.
+which runs `make test`, took 1079 s (18 minutes) and 118 CPU minutes on eight cores in the run
+above. Most of it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode
+benches and the four-step HD3 transients. A first run with the blocks drawn took 1581 s and 168
+CPU minutes while other simulations shared the machine, with the start-up transient on 10 ns
+steps; on 40 ns steps it reads the same figures in a third of the time. `make signoff` runs the
+drawn blocks' configurations first and then lesta and lesta_crossings side by side, five
+eighths of the cores to lesta, so that no more ngspice runs than cores are under way.
 
 ## Ports
 
