@@ -21,7 +21,6 @@ foreach r {-1 0 1} name {xrow_bot xrow_mid xrow_top} {
         l $strip_l nx $ncol viagl 90 viagr 90
 }
 set x_ring [expr {$pitch * $ncol / 2.0 + 0.325}]
-set y_ring_top [rowy 2]
 puts "lesta_fb: strips placed"
 
 # Units of the two strings
@@ -92,15 +91,11 @@ proc head_y {r side} {expr {$side eq "T" ? [head_top $r] : [head_bot $r]}}
 
 # Bar the heads of each cell, and of neighbouring cells on one net
 # A group is a run of cells in one row joined on one side: {row side first-cell last-cell}.
-# Outn-string geometry is drawn through mirror_rect-style calls at x and -x.
+# Its geometry is the outn string's, drawn with its mirror image for the outp string.
 proc bar {r side j1 j2} {
-    set y1 [expr {[head_y $r $side] - 1.0225}]
-    set y2 [expr {[head_y $r $side] + 1.0225}]
-    foreach sign {1 -1} {
-        set xa [expr {$sign * ([cellx $j1 -1] - 1.405)}]
-        set xb [expr {$sign * ([cellx $j2 1] + 1.405)}]
-        draw::rect m1 [expr {min($xa, $xb)}] $y1 [expr {max($xa, $xb)}] $y2
-    }
+    set y [head_y $r $side]
+    mirror_rect m1 [expr {[cellx $j1 -1] - 1.405}] [expr {$y - 1.0225}] \
+        [expr {[cellx $j2 1] + 1.405}] [expr {$y + 1.0225}]
 }
 foreach name [array names terms] {
     set groups {}
