@@ -164,7 +164,8 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
 which runs `make test`, took 1079 s (18 minutes) and 118 CPU minutes on eight cores in the run
-above. Most of it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode
+above, and 1117 s and 123 CPU minutes in a later run with the same figures (2026-12-26 06:20
+UTC, after a change of the layout scripts that draws the same cells). Most of it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode
 benches and the four-step HD3 transients. A first run with the blocks drawn took 1581 s and 168
 CPU minutes while other simulations shared the machine, with the start-up transient on 10 ns
 steps; on 40 ns steps it reads the same figures in a third of the time. `make signoff` runs the
