@@ -447,7 +447,7 @@ checked by it when it runs:
   with its column sum zero, so each tap's Rf/Ri shares that centroid.
 - The outp string is the mirror image of the outn string, and the xn side's Ri is the xp side's
   turned by 180 degrees, so both sides share the centroid too. The three strips on the middle
-  block's diagonal, the two cells beside it in the middle row and the rows' end columns are
+  block's diagonal, cells -2 and +2 of the middle row and the rows' end columns are
   dummies.
 - Among the orders that keep every centroid, scripts/fb_array.py searched for the least wiring
   (fixed seeds). Links between neighbouring cells of a row are metal1 bars, and the rest run in

@@ -440,7 +440,8 @@ MIMs over 30 um
 The kit's MIM generator draws no capacitor over 30 um: asked for 32.2 um it prints a warning and
 draws a smaller one. Leg b's 2.1 pF MIMs are two 22.77 um units a side, and the schematic lists
 them as drawn. xrh, 120 um of res_high_po_0p69, is four 30 um segments in series, which adds the
-ends' resistance (2% at tt, 0.9 mV on the hold level).
+ends' resistance: 60.55 against 59.38 kohm at tt (2.0%, an ngspice operating point of the two
+forms, 2026-12-26).
 
 A mirrored twin placed on its own copy
 --------------------------------------
@@ -459,3 +460,20 @@ um2 of metal1, under the 0.083 um2 minimum (met1.6). Fix: each unused pad is gro
 and left a notch to the source strap (met1.2), and moved up onto the ring. The hold level's
 resistor ring on the diode's ring broke licon.2 where their widths differ, and the two stand
 0.8 um apart.
+
+A tap net split in two by the net names
+---------------------------------------
+
+The first cell-array script named each segment's last net after its tap only when it added the
+element's exit, while the next element's entry had already gone under the plain name, so every
+tap net came out in two pieces and LVS found the switches on one piece and the next segment on
+the other. Fix: the name of the net after each element is chosen before either end joins it.
+
+Mirrored metal4 risers on one x
+-------------------------------
+
+The risers of the cell array were first moved by 0.9 um a row in one direction. Mirroring the
+outn string's wiring for the outp string flips that move, so an outp riser from the bottom row
+landed on the x of an outn riser from the top row of the same column, and shorted two nets
+(LVS: outp with three extra resistor ends). Fix: the move is toward the axis in the top row and
+away from it in the bottom row, which stays distinct under the mirror.

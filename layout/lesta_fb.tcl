@@ -127,10 +127,10 @@ foreach name [array names terms] {
 puts "lesta_fb: heads barred"
 
 # Join the runs of each net
-# Every run drops a via stack from its heads to metal4, which runs in its own row's place to a
-# metal3 track of the net's own in one row's body. A top-head run takes its leftmost strip and
-# a bottom-head run its rightmost, moved 0.9 um a row toward the axis from the top row, so
-# no two nets share a metal4 x on either side.
+# Every run drops a via stack from its heads to metal4, which runs up or down to a metal3 track
+# of the net's own in one row's body. A top-head run takes its leftmost strip and a bottom-head
+# run its rightmost, moved 0.9 um toward the axis in the top row and away from it in the bottom
+# row, so no two nets share a metal4 x on either side.
 proc run_x {g} {
     lassign $g r side j1 j2
     set lo [expr {min($j1, $j2)}]; set hi [expr {max($j1, $j2)}]

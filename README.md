@@ -237,14 +237,14 @@ on the array's centre, where Ri's is, and the outp string is the outn string's m
 each tap's ratio and both sides share one centroid; the script checks the centroids when it
 runs. The cells' order is the one with the least wiring that scripts/fb_array.py found among
 those that keep the centroids. The cell is 22754 µm² (lesta_fb.area_um2 of
-signoff/lesta_fb.toml).
+signoff/lesta_fb.toml in the run above).
 
 ![lesta_ccsw layout](doc/lesta_ccsw_layout.png)
 
 lesta_ccsw is drawn in two halves mirrored about the axis of stage 2: each leg's MIM and
 nulling resistor, series switch, charge-cancelling dummy and hold switch, with the hold level
 and the complements on the axis. The cell is 5880 µm² (lesta_ccsw.area_um2 of
-signoff/lesta_ccsw.toml).
+signoff/lesta_ccsw.toml in the run above).
 
 ## Files
 
