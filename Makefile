@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode mode_all logic logic_reset model
+BENCHES := ac noise loop hd3 hd3_open cmrr idd tran startup mode mode_all reset_mid logic logic_gates logic_reset flow_reports model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the core's blocks before the core, which places them as subcells, then the feedback network
 # and the Miller legs, which stand alone
@@ -11,17 +11,29 @@ LAYOUT_CELLS := lesta_stage1 lesta_stage2 lesta_cmfb lesta_bias lesta_core lesta
 # crossings whose mode changes run outside CI
 MODE_CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc,sf_cold_bias_high,ff_cold_bias_high,ss_hot_bias_low
 
-.PHONY: all typical test unit layout picture noise-split signoff mode-crossings datasheet clean
+.PHONY: all typical test unit layout flow built picture noise-split signoff mode-crossings datasheet clean
 
 all: typical
 
-# run every bench once at the typical corner, on the schematic
-typical:
+# run every bench once at the typical corner, on the schematic, after the flow, whose netlist
+# and output cells the decks take
+typical: flow
 	@SIGNOFF="$(SIGNOFF)" scripts/typical.sh $(BENCHES)
 
 # CI's command: the datasheet goes to build/, so a clean clone stays clean
-test: unit layout signoff
+test: unit
+	@$(MAKE) --no-print-directory built
+	@$(MAKE) --no-print-directory signoff
 	$(PYTHON) scripts/datasheet.py --out build/datasheet
+
+# the layout and the logic's flow side by side: the flow keeps to two threads
+built:
+	@$(MAKE) --no-print-directory -j2 layout flow
+
+# harden lesta_ctrl with the kit's stock OpenROAD flow into build/flow, and write the netlist
+# and output cells that the decks take from it
+flow:
+	@flow/run.sh
 
 # draw the core and its blocks into build/layout
 layout:
@@ -37,8 +49,8 @@ layout:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# redraw the committed layout picture in doc/
-picture: layout
+# redraw the committed layout pictures in doc/
+picture: layout flow
 	$(PYTHON) scripts/render_layout.py
 
 # print each block's share of the noise at 1 MHz (schematic, five locked corners)

@@ -19,12 +19,17 @@ rsp inp_source inp 10
 rsn inn_source inn 10
 
 * switch gates, set by the control section
-vtap8 tap8 0 0
-vtap14 tap14 0 0
-vtap20 tap20 0 {vdd}
-vtap26 tap26 0 0
-vcca cca 0 0
-vccb ccb 0 0
+vtap8 tap8_q 0 0
+vtap14 tap14_q 0 0
+vtap20 tap20_q 0 {vdd}
+vtap26 tap26_q 0 0
+vcca cca_q 0 0
+vccb ccb_q 0 0
+* Each level reaches its pair of gates through the routed logic's output cell, at
+* transistor level from the flow (make flow), on the logic's supply vdl.
+.include ../build/flow/lesta_ctrl_cells.spice
+vdl vdl 0 {vdd}
+xdrv tap8_q tap14_q tap20_q tap26_q cca_q ccb_q tap8 tap14 tap20 tap26 cca ccb vdl 0 lesta_ctrl_drivers
 
 xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 

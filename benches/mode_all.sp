@@ -29,14 +29,19 @@ vgain0 gain0 0 pwl(0 0 5.955u 0 5.956u {vdd} 17.955u {vdd} 17.956u 0 29.955u 0 2
 + 35.955u {vdd} 35.956u 0 41.955u 0 41.956u {vdd} 47.955u {vdd} 47.956u 0)
 
 * control logic
-* The control section compiles ctl into the run folder before the transient, where
-* d_cosim loads it.
+* d_cosim runs the routed lesta_ctrl without its output cells (make flow writes the netlist,
+* and the control section compiles it into the run folder, where d_cosim loads it); its
+* bridges feed the output cells' inputs alone. The output cells, at transistor level from
+* the kit's SPICE, drive the switch gates from the logic's supply vdl.
 abridge_in [clk rst_n gain1 gain0] [d_clk d_rst_n d_gain1 d_gain0] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 actl [d_clk d_rst_n d_gain1 d_gain0] [d_tap26 d_tap20 d_tap14 d_tap8 d_ccb d_cca] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["ctl"]
-abridge_out [d_tap26 d_tap20 d_tap14 d_tap8 d_ccb d_cca] [tap26 tap20 tap14 tap8 ccb cca] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+abridge_out [d_tap26 d_tap20 d_tap14 d_tap8 d_ccb d_cca] [tap26_q tap20_q tap14_q tap8_q ccb_q cca_q] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.include ../build/flow/lesta_ctrl_cells.spice
+vdl vdl 0 {vdd}
+xdrv tap8_q tap14_q tap20_q tap26_q cca_q ccb_q tap8 tap14 tap20 tap26 cca ccb vdl 0 lesta_ctrl_drivers
 
 xdut inp inn outp outn vocm ibias tap8 tap14 tap20 tap26 cca ccb vdd 0 lesta
 

@@ -477,3 +477,26 @@ outn string's wiring for the outp string flips that move, so an outp riser from 
 landed on the x of an outn riser from the top row of the same column, and shorted two nets
 (LVS: outp with three extra resistor ends). Fix: the move is toward the axis in the top row and
 away from it in the bottom row, which stays distinct under the mirror.
+
+The output cells simulated on their schematic
+---------------------------------------------
+
+The first run of the mode bench with the logic's output cells at transistor level printed
+every row as "met on the schematic": the kit's cells came into the decks from
+build/flow/lesta_ctrl_cells.spice and were not listed in the configuration, so signoff had no
+layout of theirs to extract. Fix: each cell that the flow placed on an output is listed in
+signoff/lesta.toml and signoff/lesta_crossings.toml with the kit's own .mag, SPICE and LEF. As
+a lone analog block each then failed Magic's well-tap and latch-up rules (nwell.4, LU.2, LU.3),
+since sky130_fd_sc_hd cells hold no taps; listed as row cells (row = true), they are judged
+between the kit's taps, as the flow places them, and pass.
+
+The reset bench's integrators
+-----------------------------
+
+The reset bench first counted the time with every tap open by integrating a current into a
+1 F capacitor from time zero. In the operating point the logic's outputs are still unknown and
+every tap is open, so the integrator's node sat at 10^24 V and the figure came out as
+-1.6e9 ns. Fix: the integrating current is gated on from 12.06 us, after the changes before
+the reset, and is zero in the operating point. Its first version also compared gate levels
+with > and < in `let`, which ngspice reads as redirections ("ambiguous output redirect");
+gt and lt stand there now.

@@ -5,48 +5,70 @@ set -u
 bench=${1:-}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 
-# Compile the RTL for d_cosim in the current folder
-# The deck sources ctl.ready, so a failed compile ends the run where d_cosim would hang.
+# Compile the flow's netlist for d_cosim in the current folder
+# The netlist is the routed lesta_ctrl without its output cells, which the decks hold at
+# transistor level (flow/export.py), with the kit's cell models in Icarus. The deck sources
+# ctl.ready, so a failed compile ends the run where d_cosim would hang.
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+netlist=$root/build/flow/lesta_ctrl_cosim.v
 if [ "$bench" = cosim ]; then
   rm -f ctl ctl.ready
-  echo "compiling lesta_ctrl for d_cosim"
-  iverilog -g2012 -o ctl "$root/rtl/lesta_ctrl.sv" || exit 1
-  printf '*ng_script\necho "lesta_ctrl compiled for d_cosim"\n' >ctl.ready
+  if [ ! -f "$netlist" ]; then
+    echo "no build/flow/lesta_ctrl_cosim.v: run make flow before the mode benches" >&2
+    exit 1
+  fi
+  echo "compiling the routed lesta_ctrl for d_cosim"
+  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o ctl -s lesta_ctrl \
+    "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist" || exit 1
+  printf '*ng_script\necho "the routed lesta_ctrl compiled for d_cosim"\n' >ctl.ready
   exit 0
 fi
 
+# The self-checking bench runs on the RTL and on the flow's final netlist (every cell, with
+# the kit's functional models and a unit delay a cell); the reset test, whose checks start
+# the instant that reset falls, runs on the RTL.
+sources=("$root/rtl/lesta_ctrl.sv")
+defines=()
 case "$bench" in
   ctrl)  top=lesta_ctrl_tb;       figure=ctrl_failures;  word=failures ;;
+  gates) top=lesta_ctrl_tb;       figure=gates_failures; word=failures
+         final=$root/build/flow/results/sky130hd/lesta_ctrl/base/6_final.v
+         if [ ! -f "$final" ]; then
+           echo "no build/flow/results/sky130hd/lesta_ctrl/base/6_final.v: run make flow" >&2
+           exit 1
+         fi
+         sources=("$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$final")
+         defines=(-DFUNCTIONAL "-DUNIT_DELAY=#1") ;;
   reset) top=lesta_ctrl_reset_tb; figure=reset_unknowns; word=unknowns ;;
-  *) echo "usage: benches/logic/run.sh ctrl|reset|cosim" >&2; exit 2 ;;
+  *) echo "usage: benches/logic/run.sh ctrl|gates|reset|cosim" >&2; exit 2 ;;
 esac
 
 out=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$out" || exit 1
 
-# Compile the RTL with its bench
+# Compile the logic with its bench
 echo "compiling $top"
-if ! iverilog -g2012 -Wall -o "$out/$top.vvp" -s "$top" \
-    "$root/rtl/lesta_ctrl.sv" "$root/benches/logic/$top.sv" >"$out/$top.compile.log" 2>&1; then
-  cat "$out/$top.compile.log" >&2
+if ! iverilog -g2012 -Wall "${defines[@]}" -o "$out/$bench.vvp" -s "$top" \
+    "${sources[@]}" "$root/benches/logic/$top.sv" >"$out/$bench.compile.log" 2>&1; then
+  cat "$out/$bench.compile.log" >&2
   echo "$top: compilation failed" >&2
   exit 1
 fi
 
 # Run it and read its report line
 echo "running $top"
-if ! vvp -n "$out/$top.vvp" >"$out/$top.log" 2>&1; then
-  tail -20 "$out/$top.log" >&2
+if ! vvp -n "$out/$bench.vvp" >"$out/$bench.log" 2>&1; then
+  tail -20 "$out/$bench.log" >&2
   echo "$top: simulation failed" >&2
   exit 1
 fi
-grep -E '^(FAIL|UNKNOWN) ' "$out/$top.log" | head -20
+grep -E '^(FAIL|UNKNOWN) ' "$out/$bench.log" | head -20
 
-report=$(grep -E "^$top: [0-9]+ checks, " "$out/$top.log" | tail -1)
+report=$(grep -E "^$top: [0-9]+ checks, " "$out/$bench.log" | tail -1)
 count=$(echo "$report" | sed -n -E "s/.*, ([0-9]+) $word\$/\\1/p")
 checks=$(echo "$report" | sed -n -E 's/^[^:]*: ([0-9]+) checks, .*/\1/p')
 if [ -z "$count" ] || [ -z "$checks" ] || [ "$checks" -eq 0 ]; then
-  tail -20 "$out/$top.log" >&2
+  tail -20 "$out/$bench.log" >&2
   echo "$top: no report line with checks and $word" >&2
   exit 1
 fi

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# Harden lesta_ctrl with the kit's stock OpenROAD flow into build/flow
+# Runs the flow from the RTL (flow/config.mk), the setup and hold slack of the routed block at
+# the slow and the fast corner (flow/report.tcl), and writes what the decks take from it
+# (flow/export.py). The flow runs on two threads, beside the layout.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/sky130hd/lesta_ctrl/base
+lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+mkdir -p "$work" || exit 1
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" \
+  "$work/lesta_ctrl_timing.rpt" "$work/lesta_ctrl_cosim.v" "$work/lesta_ctrl_cells.spice"
+
+echo "== OpenROAD flow: lesta_ctrl on sky130hd (log in build/flow/flow.log)"
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    LESTA_ROOT="$root" NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
+  tail -30 "$work/flow.log"
+  echo "the OpenROAD flow failed"
+  exit 1
+fi
+
+# setup and hold slack, one corner at a time
+for corner in slow fast; do
+  case $corner in
+    slow) liberty=$lib/lib/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+    fast) liberty=$lib/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+  esac
+  if ! FLOW_RESULTS="$results" LESTA_CORNER=$corner LESTA_LIBERTY="$liberty" \
+      TIMING_REPORT="$work/lesta_ctrl_timing.rpt" \
+      openroad -no_init -exit "$root/flow/report.tcl" >"$work/timing_$corner.log" 2>&1; then
+    tail -20 "$work/timing_$corner.log"
+    echo "the timing report at the $corner corner failed"
+    exit 1
+  fi
+done
+cat "$work/lesta_ctrl_timing.rpt"
+
+# the netlist for d_cosim and the output cells at transistor level
+python3 "$root/flow/export.py" "$results/6_final.v" "$lib/spice/sky130_fd_sc_hd.spice" "$work" || {
+  echo "flow/export.py failed"
+  exit 1
+}
