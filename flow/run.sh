@@ -13,8 +13,10 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" \
   "$work/lesta_ctrl_timing.rpt" "$work/lesta_ctrl_cosim.v" "$work/lesta_ctrl_cells.spice"
 
 echo "== OpenROAD flow: lesta_ctrl on sky130hd (log in build/flow/flow.log)"
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    LESTA_ROOT="$root" NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
+# The flow's own make runs alone: its rules are not written for parallel jobs, so make's
+# flags from a caller (make -j2 layout flow) are dropped.
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" LESTA_ROOT="$root" NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
   tail -30 "$work/flow.log"
   echo "the OpenROAD flow failed"
   exit 1
