@@ -3,7 +3,8 @@ Design notes
 
 These notes give the figures behind the sizes: where the noise comes from, how the circuit
 behaves at the crossings of the specification's ranges, what sets the output common-mode error
-over mismatch, and how the core is drawn. Each table names the run that made it.
+over mismatch, how the blocks are drawn and how the logic is hardened. Each table names the
+run that made it.
 
 Noise by block
 --------------
@@ -527,6 +528,181 @@ ss 85 C, 8 uA                   0.176      0.176      0.71        9.3
 
 In CI the first-microsecond CM excursion is 23.9 mV (mode) and 26.1 mV (mode_all) at sf -40 C,
 16.9 mV at fs 85 C and 15.1 mV at ff_hot, against 24.9, 27.1, 17.7 and 15.3 mV before drawing.
+
+The logic hardened
+------------------
+
+``make flow`` runs lesta_ctrl from its RTL through the kit's stock OpenROAD flow on sky130hd
+(flow/config.mk, Yosys's slang reader for the SystemVerilog). A block of a few dozen cells
+needs a fixed die, so the die is 100 by 100 um with 80 um of core, where the stock power grid
+finds room for its straps. The flow repairs and reports at two corners, ss 100 C 1.60 V and
+ff -40 C 1.95 V, the kit's Liberty nearest outside the amplifier's 1.62 to 1.98 V and -40 to
+85 C. The SDC (flow/constraint.sdc) holds:
+
+- clk at 20 MHz with 0.25 ns of uncertainty, and a 5% derate on every delay, early and late;
+- gain[1:0] and rst_n from a dfxtp_1 on the same clock: 1.1 ns late (its clock-to-output at
+  the slow corner and 0.5 ns of wire) and 0.2 ns early;
+- each output loaded with its switches' gates, from W.L.Cox (8.4 fF/um2) and the overlaps
+  with 20 fF of wire: 0.50 pF on tap[0] (tap8), 0.22, 0.12 and 0.07 pF on tap[1] to tap[3],
+  0.10 pF on each of cc[1:0];
+- every output required within half a clock of its edge, since the sequence keeps one clock
+  between switch actions.
+
+The routed block holds 15 flops, since Yosys recodes the two-bit step counter one-hot in three:
+11 dfrtp_1 and 4 dfstp_1, the ones that reset sets (tap20's, the upper bits of the code and
+its target, and the idle step's). It also holds 22 buffers of the flow's repairs (among them 12
+dlygate4sd3_1 of the hold repair, on short paths from the inputs and from flops) and three
+clock buffers. flow/report.tcl reads the routed database with each corner's Liberty alone
+and the extracted SPEF, and the bench flow_reports prints its figures with the router's:
+
+=================================================== ============ ============
+Figure (bench flow_reports, CI run of 2026-12-26    slow         fast
+07:57 UTC on 362f88b)
+=================================================== ============ ============
+worst setup slack, ns                               22.29        23.87
+worst hold slack, ns                                0.554        0.144
+=================================================== ============ ============
+
+The router left no DRC violation and no antenna violation, and the routed block has no slew,
+capacitance or fanout violation at either corner. The worst setup path ends at the output
+tap[2], which must move within half a clock; the worst hold path is from gain[1:0] into the
+target flops (from gain[0]) at the fast corner, where the flow was asked for 0.1 ns of margin. The flow's own
+report, with both corners loaded in one session, gives 0.141 ns for that hold slack.
+
+The self-checking bench of the logic also runs on the flow's final netlist, every cell with
+the kit's functional Verilog model and a unit delay (bench logic_gates): no failure in 8763
+checks, as on the RTL. The reset test
+stays on the RTL alone: its checks start the instant that reset falls, which a netlist with
+gate delays cannot meet (21 of 45710 checks see unknown outputs in the first 2 ns at the
+netlist, from a run of 2026-12-26 in Icarus); the reset at transistor level is the reset bench
+below.
+
+**The output cells at the switches.** The flow put a one-input buffer on each output:
+
+=========== ====== ================================ =========================================
+Port        Gate   Cell                             In the flow's netlist
+=========== ====== ================================ =========================================
+tap[0]      tap8   sky130_fd_sc_hd__buf_12          place11, a buffer put in at placement for
+                                                    the 0.50 pF load
+tap[1]      tap14  sky130_fd_sc_hd__buf_4           output8, the port buffer, resized (0.22 pF)
+tap[2]      tap20  sky130_fd_sc_hd__buf_2           output9, the port buffer
+tap[3]      tap26  sky130_fd_sc_hd__clkdlybuf4s15_1 output10, the port buffer as the flow's
+                                                    repairs left it, a delay buffer
+cc[0]       cca    sky130_fd_sc_hd__buf_2           output5, the port buffer
+cc[1]       ccb    sky130_fd_sc_hd__buf_2           output6, the port buffer
+=========== ====== ================================ =========================================
+
+flow/export.py copies those cells' subcircuits from the kit's SPICE into
+build/flow/lesta_ctrl_cells.spice and writes the final netlist without them for d_cosim, so
+in the mode and reset benches Icarus runs the routed netlist with the kit's cell models, its
+bridges feed the six cells' inputs, and the cells drive the gates from the logic's supply.
+The step decks set each cell's input to a static level. The configurations list the four
+kinds of cell with the kit's layouts, so they are extracted like the drawn blocks.
+
+What the cells moved at tt, from the mode bench: with d_cosim's bridges on the gates (1 ns
+edges; ``signoff sim signoff/lesta.toml mode --corner tt`` on a clone of 538e337, 2026-12-26)
+and with the cells (the CI run of 2026-12-26 07:57 UTC on 362f88b). The gain errors and the
+CM deviation from 1 us on are the same to 0.001 dB and 0.004 mV; the first microsecond's
+excursions move by up to 3.1 mV, as the gates' edges now have the cells' shapes:
+
+=========== ====================== ======================
+Change to   CM in the first us, mV differential, mV
+            bridges    cells       bridges    cells
+=========== ====================== ======================
+26 dB       5.00       2.52        20.2       21.3
+14 dB       1.49       4.56        40.1       39.9
+8 dB        6.50       5.52        7.08       7.33
+20 dB       9.85       10.18       20.7       21.4
+=========== ====================== ======================
+
+In the CI run every mode row keeps its figure to within 0.001 dB and 0.01 mV: the gain error
+after a change is at most 0.256 dB at the locked corners (ff_hot) and 0.376 dB at fs 85 C, the
+CM deviation from 1 us on 0.73 mV (ss_cold) and 2.65 mV (sf -40 C), and every gate matches the
+code table. The first microsecond's CM excursions, printed without a row, moved:
+
+=========================== ================ ================
+Corner (mode, mode_all)     bridges, mV      cells, mV
+=========================== ================ ================
+sf -40 C                    23.9, 26.1       24.0, 26.2
+fs 85 C                     16.9 at most     12.0, 18.6
+ff_hot                      15.1 at most     14.1, 19.0
+=========================== ================ ================
+
+(bridges: CI run of 2026-12-26 05:54 UTC; cells: CI run of 07:57 UTC). The aim of 20 mV is
+still missed at sf -40 C alone; ff_hot's 19.0 mV is a change from 3 to 0 (mode_all).
+
+`make mode-crossings` on the clone of that CI run (2026-12-26 08:24 UTC, 6 min 2 s on eight
+cores) meets every row that the mode benches feed at the seven other crossings, with the cells:
+
+=============================== ========== ========== =========== ===========
+Crossing                        mode gain  mode_all   CM from     CM in the
+                                error, dB  gain, dB   1 us, mV    first us, mV
+=============================== ========== ========== =========== ===========
+ss -40 C, 1.98 V                0.148      0.148      0.06        10.7
+ff 85 C, 1.62 V                 0.249      0.249      0.67        17.1
+ss -40 C, res and cap low       0.153      0.153      0.75        8.7
+ff 85 C, res and cap high       0.229      0.229      0.64        11.2
+sf -40 C, 12 uA                 0.131      0.131      6.47        52.7
+ff -40 C, 12 uA                 0.181      0.181      0.21        14.1
+ss 85 C, 8 uA                   0.176      0.176      0.71        9.3
+=============================== ========== ========== =========== ===========
+
+The gain errors and the CM from 1 us on are those of the run with the bridges (the table after
+"What drawing moved", in the section Layout) to 0.01; the first microsecond's CM is up to
+3.6 mV higher (ff 85 C, 1.62 V).
+
+The figures over mismatch moved too, because the output cells add devices to the netlist and
+the fixed seeds then fall on its devices in another way: the worst 8 dB CMRR of 150 samples is
+now sample 23 at every corner, 54.1 to 55.1 dB (sample 17, 51.5 to 52.1 dB before); the worst
+start-up CM error is 10.38 mV (ff_hot, sample 4; 9.44 mV, sample 11, before); the output CM
+error over mismatch at the 12 uA crossings is 8.39 mV (7.40 before). Every figure without
+mismatch is the same to 0.01 in its unit. These are other draws of the same spread, not a
+change of the circuit: the 1.5 dB that the 8 dB CMRR kept over its worst sample before stands
+as the margin to plan with.
+
+**A reset in the middle of a change (finding G9).** benches/reset_mid.sp steps the code to 0
+(8 dB) at 6 us and to 3 (26 dB) at 12 us, and pulls reset low at 12.075 us, when tap26 has
+closed and tap8 opened but both legs are still in; the code returns to 2 with it, and reset is
+released on the clock 0.43 us later. Reset sets tap20 and clears every other output at once,
+so tap26 opens as tap20 closes and both legs open. The bench counts, between the simulator's
+own steps, the time with every tap open at once and the time that tap20 and tap26 are both
+closed (a gate above half the supply counts as closed), and reads the gates back before and
+1 us after the reset:
+
+========== ======= ======== ========== ========== ========== ==========
+Corner     open,   overlap, gain from  CM from    output in  CM in the
+           ns      ns       2 us, dB   1 us, mV   first us,  first us,
+                                                  mV         mV
+========== ======= ======== ========== ========== ========== ==========
+ss_cold    0       0.122    0.088      0.43       4.7        7.8
+ss_hot     0       0.268    0.083      0.39       9.7        9.1
+ff_cold    0       0.085    0.147      0.11       2.7        16.0
+ff_hot     0       0.110    0.172      0.39       7.4        15.2
+========== ======= ======== ========== ========== ========== ==========
+
+(CI run of 2026-12-26 07:57 UTC on 362f88b; the output's excursion is against the settled
+20 dB tone, the CM's against its settled value.)
+
+No window with every tap open is seen: at every corner tap26's gate falls through half the
+supply 0.085 to 0.27 ns after tap20's rises through it. That overlap is not designed in, since
+reset moves both flops in one event, and its size follows the cells that the flow chose (on
+tap26 a delay buffer, clkdlybuf4s15_1). From 1 us on the output common mode and from 2 us on
+the tone gain are within the mode rows' limits at every corner, so the logic is not changed.
+The rows reset_mid_gates, reset_mid_gain and reset_mid_cm hold these at the four corners.
+
+**The logic's planted fault.** tests/faults/tap_break_before_make.patch makes the logic
+close the new tap in the same clock as it opens the old one toward lower gain. The
+self-checking bench fails 451 of its checks on it (row logic_sequence; ``signoff sim
+signoff/lesta.toml logic`` on a patched scratch copy, 2026-12-26). On the same copy, with
+``make flow`` run on the patched RTL, the mode benches at tt (``signoff sim``, 2026-12-26)
+keep every row's figure: against the CI run above, the gain errors and the CM deviation from
+1 us on move by less than 0.001 dB and 0.001 mV. The fault shows only in the first
+microsecond after the changes toward lower gain, where the old and new taps now swap within
+the cells' edges: the CM excursion of 2 to 1 rises from 2.39 to 3.97 mV, of 2 to 0 from 7.24 to
+7.94 mV and of 3 to 0 from 9.30 to 9.43 mV, and falls from 2.12 to 1.61 mV at 3 to 2
+(mode_all); in the mode bench 3 to 1 rises from 4.56 to 4.75 mV and 1 to 0 falls from 5.52 to
+5.49 mV. The differential excursions move by less than 0.1 mV. The mode benches would not
+catch it; the logic's own bench does.
 
 The model
 ---------

@@ -49,11 +49,12 @@ changes the step make-before-break, one switch action a clock, and resets to 20 
 
 ## Results
 
-The tables give the figures of the CI run of 2026-12-26 05:54 UTC on a clean clone (`.ci/run`, signoff
-1.6c), as `signoff run signoff/lesta.toml` left them in build/signoff/lesta/spec. That run ends
-in SIGNOFF PASS for lesta, lesta_core, lesta_fb, lesta_ccsw and lesta_crossings. Every analog
-block is drawn, and every row runs on the extracted layout of lesta_core, lesta_fb and
-lesta_ccsw (Magic, wiring capacitance). Each figure is the worst over the five locked corners,
+The tables give the figures of the CI run of 2026-12-26 07:57 UTC on a clean clone of 362f88b
+(`.ci/run`, signoff 1.6c), as `signoff run signoff/lesta.toml` left them in
+build/signoff/lesta/spec. That run ends in SIGNOFF PASS for lesta, lesta_core, lesta_fb,
+lesta_ccsw and lesta_crossings. Every analog block is drawn, and every row runs on the extracted
+layout of lesta_core, lesta_fb and lesta_ccsw (Magic, wiring capacitance), with the switch gates
+driven by the hardened logic's own output cells, extracted from the kit's layouts. Each figure is the worst over the five locked corners,
 with the corner where it falls, and CMRR is the worst of 30 mismatch samples at each corner.
 The 20 dB column holds the specification's locked rows; the other steps' rows are in
 signoff/lesta.toml under stepN_ names, with the same limits.
@@ -66,7 +67,7 @@ signoff/lesta.toml under stepN_ names, with the same limits.
 | pm_cm, common-mode loop, deg | ≥ 50 | 75.9 ss_cold | 67.6 ff_hot | 53.8 ff_hot | 54.6 ff_hot |
 | noise at 1 MHz, input-referred, nV/√Hz | ≤ 18 | 11.93 ss_hot | 10.59 ss_hot | 9.92 ss_hot | 9.58 ss_hot |
 | hd3 at 400 mVpp and 1 MHz, dBc | ≤ −60 | −85.3 ff_hot | −97.3 ff_hot | −101.4 ff_hot | −99.2 ff_hot |
-| cmrr at 1 MHz, dB | ≥ 50 | 51.5 ss_cold #17 | 57.2 ss_cold #17 | 62.5 ss_cold #17 | 68.4 ss_cold #17 |
+| cmrr at 1 MHz, dB | ≥ 50 | 54.1 ss_cold #23 | 59.8 ss_cold #23 | 64.6 ff_hot #23 | 68.5 ff_hot #23 |
 | DC output CM error, mV (startup at 20 dB, own rows at the others) | ≤ 20 | 5.69 ff_hot | 5.67 ff_hot | 5.66 ff_hot | 5.66 ff_hot |
 | idd at tt, mA (printed at each step) | ≤ 2 | 1.676 | 1.677 | 1.677 | 1.678 |
 
@@ -78,7 +79,7 @@ the logic are these.
 | function_tt, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.88 | tt | met |
 | function, transient tone gain at 20 dB | 19.5 to 20.5 dB | 19.83 | ff_hot | met |
 | startup, output common-mode error | ≤ 20 mV | 5.66 | ff_hot | met |
-| startup_mismatch (own row) | ≤ 20 mV in 30 samples a corner | 9.44 | ff_hot, sample 11 | met |
+| startup_mismatch (own row) | ≤ 20 mV in 30 samples a corner | 10.38 | ff_hot, sample 4 | met |
 | cm_crossover (own row) | ≤ 15 MHz | 9.4 | ff_cold | met |
 | model_noise, model against transistors | ≤ 1.5 dB | 0.017 | ss_hot | met |
 | mode_gain_tt, gain error after each change, codes 2, 3, 1, 0, 2 | ≤ 0.5 dB | 0.18 | tt | met |
@@ -89,15 +90,26 @@ the logic are these.
 | mode_all_gates, switch gates against the code table (own row) | 0 | 0 | every corner | met |
 | logic_sequence, failed checks of the logic's testbench (RTL, Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs from reset on (RTL, Icarus) | 0 | 0 | | met |
+| logic_gates_sequence, the same testbench on the flow's final netlist (own row) | 0 | 0 | | met |
+| flow_route_drc, flow_antenna, flow_electrical: the routed block's violations (own rows) | 0 | 0, 0, 0 | | met |
+| setup_slack_slow, hold_slack_slow at 20 MHz, 5% derate (own rows) | ≥ 0 ns | 22.29, 0.554 | ss 100 C 1.60 V | met |
+| setup_slack_fast, hold_slack_fast (own rows) | ≥ 0 ns | 23.87, 0.144 | ff −40 C 1.95 V | met |
+| reset_mid_gates, gates before and after a reset in mid-change (own row) | 0 | 0 | ss and ff corners | met |
+| reset_mid_gain, gain error from 2 µs after that reset (own row) | ≤ 0.5 dB | 0.17 | ff_hot | met |
+| reset_mid_cm, output CM deviation from 1 µs after it (own row) | ≤ 20 mV | 0.43 | ss_cold | met |
 
 The aims, printed as stretch rows that gate nothing: the output CM error of every
-startup_mismatch sample is at most 9.44 mV (aim 15, met); pm_cm is at least 58.9° at 8 and
+startup_mismatch sample is at most 10.38 mV (aim 15, met); pm_cm is at least 58.9° at 8 and
 14 dB at every corner and crossing, and at 20 and 26 dB 53.8° and 54.6° at ff_hot (aim 55,
 missed; 51.5° and 52.9° at fs 85 C). The mode benches print the largest output CM excursion
-within the first microsecond after a change: 15.1 mV at most at the locked corners (ff_hot,
-mode_all), against an aim of 20 mV. The worst CMRR at 8 dB is one sample, #17, at every corner
-(51.5 to 52.1 dB); the next is 59 dB. doc/design_notes.rst shows that the schematic draws such
-a sample with the same seeds, and what drawing lesta_fb and lesta_ccsw moved.
+within the first microsecond after a change: 19.0 mV at most at the locked corners (ff_hot,
+mode_all), against an aim of 20 mV. The worst CMRR at 8 dB is one sample, #23, at every corner
+(54.1 to 55.1 dB); the next is 57.3 dB. The samples are not those of the run before the logic's
+cells came into the decks (then sample 17, 51.5 to 52.1 dB): the cells add devices to the
+netlist, and the fixed seeds fall on its devices in another way, so the worst sample moved
+and the design did not. doc/design_notes.rst shows that the schematic draws a sample of the
+earlier size with the same seeds, and what drawing lesta_fb and lesta_ccsw and the logic's
+cells moved.
 
 The noise at 1 MHz at 20 dB is 8.69 nV/√Hz at tt, 7.55 at ss_cold, 9.92 at ss_hot, 7.25 at
 ff_cold and 9.53 at ff_hot, so the stretch row (10 nV/√Hz) is met at every locked corner, by
@@ -115,10 +127,10 @@ the extracted blocks, and runs every step there, and both mode benches at sf −
 there: pm_cm 51.5° at fs 85 C (20 dB), pm_dm 57.7° at sf −40 C with 12 µA (20 dB), the 26 dB
 gain at 25.67 dB at fs 85 C (limit 25.52), and the 26 dB tone error of the mode bench, 0.376 dB
 at fs 85 C (row 0.5). The output CM error over 30 mismatch samples at the two 12 µA crossings is
-at most 7.40 mV at 8 and 20 dB (rows step8_cm_error_mismatch and cm_error_mismatch, 20 mV). The
+at most 8.39 mV at 8 and 20 dB (rows step8_cm_error_mismatch and cm_error_mismatch, 20 mV). The
 stretch row is missed at two crossings (10.18 and 10.43 nV/√Hz), and the first-microsecond CM
-excursion reaches 26.1 mV at sf −40 C. `make mode-crossings` runs both mode benches at the seven
-other crossings; its figures, with a 52.6 mV first-microsecond excursion at sf −40 C with
+excursion reaches 26.2 mV at sf −40 C. `make mode-crossings` runs both mode benches at the seven
+other crossings; its figures, with a 52.7 mV first-microsecond excursion at sf −40 C with
 12 µA, are in doc/design_notes.rst. signoff/lesta_core.toml signs off the drawn core alone: zero
 DRC errors, an LVS match, and the differential phase margin at tt, ss_hot and ff_cold.
 signoff/lesta_fb.toml and signoff/lesta_ccsw.toml sign off the feedback network and the legs
@@ -128,9 +140,8 @@ step (row 0.15 dB), and the legs' equivalent nulling resistance at 8 dB at least
 650 Ω, which keeps the compensation's zero in the left half-plane with the fixed leg).
 
 signoff/pending lists what is not met or not built yet, with its reason: the stretch row's two
-misses at the crossings and the two missed aims, which gate nothing, the logic's hardening and
-planted fault, the model and the datasheet over
-the steps, and the checks that the review of the gain steps asked for and that are not run yet.
+misses at the crossings and the two missed aims, which gate nothing, the model and the datasheet
+over the steps, and the amplifier as one drawn cell.
 
 ## Model
 
@@ -146,27 +157,31 @@ square-law estimate.
 
 ## Usage
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice with d_cosim, Icarus Verilog 12 or later, Magic,
-Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and
+You need the SKY130 PDK under `PDK_ROOT`, the kit's stock OpenROAD flow (OpenROAD-flow-scripts
+with its sky130hd platform) under `FLOW_HOME` with OpenROAD and Yosys, ngspice with d_cosim,
+Icarus Verilog 12 or later, Magic, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and
 tested apart from the project. Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench once at the typical corner on the schematic and prints its figures, every gain step's among them; a miss listed in signoff/pending is reported, any other miss or a simulation error fails |
-| `make test` | runs the unit tests, draws every analog block into build/layout, prints signoff/pending, then `signoff run` on each configuration in signoff/, then writes the datasheet into build/datasheet (what CI runs; it leaves the clone unchanged) |
+| `make` | runs the flow, then every bench once at the typical corner on the schematic and prints its figures, every gain step's among them; a miss listed in signoff/pending is reported, any other miss or a simulation error fails |
+| `make test` | runs the unit tests, draws every analog block into build/layout and hardens lesta_ctrl into build/flow side by side, prints signoff/pending, then `signoff run` on each configuration in signoff/, then writes the datasheet into build/datasheet (what CI runs; it leaves the clone unchanged) |
 | `make layout` | draws lesta_core and its four blocks, lesta_fb and lesta_ccsw with Magic into build/layout |
-| `make picture` | redraws the layout pictures doc/lesta_core_layout.png, doc/lesta_fb_layout.png and doc/lesta_ccsw_layout.png from build/layout (KLayout's Python module) |
+| `make flow` | runs lesta_ctrl through the kit's stock OpenROAD flow into build/flow, reports its setup and hold slack at the slow and fast corner, and writes what the decks take from it: the final netlist for d_cosim and the output cells at transistor level (`make` and `make test` run it first) |
+| `make picture` | redraws the layout pictures doc/lesta_core_layout.png, doc/lesta_fb_layout.png and doc/lesta_ccsw_layout.png from build/layout, and doc/lesta_ctrl_layout.png from the flow's final GDS (KLayout's Python module) |
 | `make noise-split` | prints each block's share of the noise at 1 MHz at the five locked corners |
 | `make mode-crossings` | runs both mode benches on the extracted blocks at the seven crossings that signoff/lesta_crossings.toml leaves out, into build/mode-crossings |
 | `make datasheet` | refreshes doc/datasheet.rst and its curves in doc/datasheet/ from the last run of signoff/lesta.toml in build/signoff/lesta |
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
-which runs `make test`, took 1079 s (18 minutes) and 118 CPU minutes on eight cores in the run
-above, and 1117 s and 123 CPU minutes in a later run with the same figures (2026-12-26 06:20
-UTC, after a change of the layout scripts that draws the same cells). Most of it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode
-benches and the four-step HD3 transients. A first run with the blocks drawn took 1581 s and 168
+which runs `make test`, took 1452 s (24 minutes) and 154 CPU minutes on eight cores in the run
+above; before the logic was hardened it took 1079 to 1212 s and 118 to 132 CPU minutes. Most of
+it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode and reset benches and
+the four-step HD3 transients. The flow takes about 80 s on two threads beside the layout, and
+once more inside the run of signoff/lesta.toml, where the logic's planted fault hardens the
+patched RTL. A first run with the blocks drawn took 1581 s and 168
 CPU minutes while other simulations shared the machine, with the start-up transient on 10 ns
 steps; on 40 ns steps it reads the same figures in a third of the time. `make signoff` runs the
 drawn blocks' configurations first and then lesta and lesta_crossings side by side, five
@@ -201,7 +216,8 @@ the logic drives only cca and ccb.
 | ccb | leg b (2.1 pF a side), closed at 8 dB, high (vdd) to close |
 | vdd, vss | supply; the hold level draws about 22 µA from vdd |
 
-rtl/lesta_ctrl.sv runs from vdd and has these ports.
+rtl/lesta_ctrl.sv runs from the logic's supply at vdd's level (in the decks its own source, vdl,
+so that the amplifier's supply current is the amplifier's alone) and has these ports.
 
 | Port | Use |
 |---|---|
@@ -246,13 +262,22 @@ nulling resistor, series switch, charge-cancelling dummy and hold switch, with t
 and the complements on the axis. The cell is 5880 µm² (lesta_ccsw.area_um2 of
 signoff/lesta_ccsw.toml in the run above).
 
+![lesta_ctrl routed](doc/lesta_ctrl_layout.png)
+
+lesta_ctrl as the kit's stock OpenROAD flow routed it on sky130hd (`make flow`): a fixed die of
+100 by 100 µm with the flow's power grid, 15 flops and their logic, the hold repair's delay
+cells and one output cell on each of tap[3:0] and cc[1:0], with no router violation (the rows
+flow_route_drc and flow_antenna in the run above). doc/design_notes.rst gives its constraints
+and figures.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb, lesta_ccsw and the top lesta |
-| benches/ | one ngspice deck a bench (mode.sp runs lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, first_us.ngs, the first microsecond's excursions that both mode decks source, hd3_fft.py, the FFT that the hd3 benches run after each transient, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
+| benches/ | one ngspice deck a bench (mode.sp, mode_all.sp and reset_mid.sp run the routed lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, first_us.ngs, the first microsecond's excursions that the mode and reset decks source, hd3_fft.py, the FFT that the hd3 benches run after each transient, flow_reports.py, which reads the flow's reports, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
 | rtl/ | lesta_ctrl.sv, the gain-step control logic (synthesisable SystemVerilog) |
+| flow/ | the stock OpenROAD flow's configuration for lesta_ctrl (config.mk) and its SDC (constraint.sdc), run.sh (`make flow`), report.tcl, the slack at one corner, and export.py, which writes the netlist for d_cosim and the output cells' SPICE |
 | layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias, lesta_core, lesta_fb and lesta_ccsw, and draw.tcl, their few shared procedures |
 | model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
 | scripts/ | typical.sh (`make`), noise_split.py, render_layout.py, which writes the layout pictures, fb_array.py, the search that chose the order of lesta_fb's cells (its result is the table in layout/lesta_fb.tcl), and datasheet.py, which writes the datasheet |
@@ -264,7 +289,19 @@ The circuits hold no ideal element: every block is drawn, and its wiring comes f
 Every MOSFET has junction areas and perimeters, and every matched copy is a repeated instance,
 never `m=`.
 
-Four planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
+The switch gates are driven by the hardened logic's own output cells: the kit's
+sky130_fd_sc_hd cells that the flow placed on tap[3:0] and cc[1:0] (buf_12 on tap8, buf_4 on
+tap14, buf_2 on tap20, cca and ccb, and the delay buffer clkdlybuf4s15_1 on tap26), at
+transistor level from the kit's SPICE, on the logic's supply. flow/export.py writes them into
+build/flow/lesta_ctrl_cells.spice, and signoff/lesta.toml and signoff/lesta_crossings.toml list
+each with the kit's own layout, so it is extracted like the drawn blocks. In the mode and reset
+benches d_cosim runs the flow's final netlist without those cells, and its bridges feed only
+their inputs; in the step decks a static level at each cell's input stands for the flop that
+holds it. signoff/lesta_fb.toml and signoff/lesta_ccsw.toml judge each block alone and set its
+gates with DC sources at the rails: a CMOS output cell at rest holds its rail within its
+leakage, and the block's row is a DC or small-signal figure that a gate at its rail fixes.
+
+Five planted faults stand in tests/faults/, each a patch that a signoff run applies to a copy
 of the project: the 14 and 20 dB tap routes crossed in lesta_fb's layout script, so that the
 20 dB step has Rf of 5 kΩ, caught by the row function_tt; the schematic's string with the
 segment between the 14 and 20 dB taps cut to four units, caught by the LVS of
@@ -272,4 +309,7 @@ signoff/lesta_fb.toml, since the rows simulate the drawn network; Miller capacit
 twice the kit's MIM density in the schematic and the layout, which moves the model's
 gain-bandwidth from 202 to 363 MHz at tt (the model bench on a patched copy, 2026-12-25, in
 doc/design_notes.rst) and is caught by the row pm_dm of signoff/lesta_core.toml; and a lower
-input-quad row linked to the wrong stage-1 trunk in the layout script, caught by LVS.
+input-quad row linked to the wrong stage-1 trunk in the layout script, caught by LVS; and the
+logic's slip, toward lower gain the new tap closed in the same clock as the old one opens, which
+`make flow` hardens into the patched copy and the logic's self-checking bench catches (row
+logic_sequence, 451 failed checks); doc/design_notes.rst gives what the mode benches see of it.
