@@ -541,7 +541,8 @@ ff -40 C 1.95 V, the kit's Liberty nearest outside the amplifier's 1.62 to 1.98 
 
 - clk at 20 MHz with 0.25 ns of uncertainty, and a 5% derate on every delay, early and late;
 - gain[1:0] and rst_n from a dfxtp_1 on the same clock: 1.1 ns late (its clock-to-output at
-  the slow corner and 0.5 ns of wire) and 0.2 ns early;
+  the slow corner, rounded up, and 0.5 ns of wire) and 0.15 ns early (at the fast corner,
+  rounded down, with no wire);
 - each output loaded with its switches' gates, from W.L.Cox (8.4 fF/um2) and the overlaps
   with 20 fF of wire: 0.50 pF on tap[0] (tap8), 0.22, 0.12 and 0.07 pF on tap[1] to tap[3],
   0.10 pF on each of cc[1:0];
@@ -560,14 +561,15 @@ Figure (bench flow_reports, CI run of 2026-12-26    slow         fast
 07:57 UTC on 362f88b)
 =================================================== ============ ============
 worst setup slack, ns                               22.29        23.87
-worst hold slack, ns                                0.554        0.144
+worst hold slack, ns                                0.504        0.094
 =================================================== ============ ============
 
 The router left no DRC violation and no antenna violation, and the routed block has no slew,
 capacitance or fanout violation at either corner. The worst setup path ends at the output
 tap[2], which must move within half a clock; the worst hold path is from gain[1:0] into the
-target flops (from gain[0]) at the fast corner, where the flow was asked for 0.1 ns of margin. The flow's own
-report, with both corners loaded in one session, gives 0.141 ns for that hold slack.
+target flops (from gain[0]) at the fast corner. The flow's hold repair after the clock tree
+left 0.105 ns there against the 0.1 ns asked of it, and the routed parasitics take it to
+0.094 ns; the flow's own report, with both corners loaded in one session, gives 0.091 ns.
 
 The self-checking bench of the logic also runs on the flow's final netlist, every cell with
 the kit's functional Verilog model and a unit delay (bench logic_gates): no failure in 8763

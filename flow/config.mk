@@ -22,5 +22,6 @@ export CORE_AREA = 10 10 90 90
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# hold repaired with 0.1 ns to spare at the fast corner
+# the hold repair after the clock tree aims for 0.1 ns to spare (the routed block's own
+# parasitics then take a few ps of it)
 export HOLD_SLACK_MARGIN = 0.1

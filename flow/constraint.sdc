@@ -13,12 +13,14 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# gain[1:0] and rst_n come from flops on the same clock: a dfxtp_1's clock-to-output
-# (0.2 ns at the fast corner, 0.6 ns at the slow one, rounded up) plus 0.5 ns of wire
+# gain[1:0] and rst_n come from flops on the same clock. Late: a dfxtp_1's clock-to-output
+# at the slow corner (0.57 to 0.61 ns at light loads, ss 100 C 1.60 V), rounded up, and 0.5 ns
+# of wire. Early, for the hold checks: its clock-to-output at the fast corner (0.17 ns,
+# ff -40 C 1.95 V), rounded down, and no wire.
 set inputs [get_ports {gain[0] gain[1] rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $inputs
 set_input_delay -clock clk -max 1.1 $inputs
-set_input_delay -clock clk -min 0.2 $inputs
+set_input_delay -clock clk -min 0.15 $inputs
 
 # Each output drives the gates of one pair of switches, estimated from W.L.Cox
 # (8.4 fF/um2) and the overlaps, with 20 fF of wire: tap[0] (8 dB, 2 x 128/0.15 um) 0.50 pF,
