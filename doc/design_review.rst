@@ -486,20 +486,26 @@ signoff/lesta_crossings.toml.
    * - G8
      - The gates are driven by ideal sources and bridges, and the logic's rail is not stated.
      - minor
-     - The logic runs from vdd. Transistor-level output cells come with the hardened logic.
-     - Pending row gate_drivers.
+     - The logic runs from its own supply at vdd's level. The hardened block's output cells,
+       the kit's SPICE at transistor level, drive the gates in every deck of the amplifier;
+       d_cosim's bridges feed only their inputs.
+     - Every row of signoff/lesta.toml and signoff/lesta_crossings.toml, with the cells listed
+       and extracted from the kit's layouts.
    * - G9
      - An asynchronous reset during a sequence may leave every tap open for about 1 ns while
        the tap flops reset.
      - minor
-     - None yet.
-     - Pending row reset_mid_sequence.
+     - Measured at transistor level with the flow's cells (reset_mid.sp): no window with every
+       tap open at the four slow and fast corners; tap26 and tap20 overlap 0.085 to 0.27 ns.
+       The logic is unchanged.
+     - reset_mid_gates, reset_mid_gain and reset_mid_cm.
    * - G10
      - The logic has no planted fault, and the datasheet omits the DC current into the mixer
        at 8 dB.
      - minor
-     - None yet.
-     - Pending rows logic_planted_fault and datasheet_over_steps.
+     - The logic's fault (tests/faults/tap_break_before_make.patch) stands; the datasheet is
+       still the first release's.
+     - logic_sequence under the fault; pending row datasheet_over_steps.
 
 Findings on the first cut of the gain steps
 -------------------------------------------
@@ -589,8 +595,10 @@ that the README named when the row was written.
    * - X4
      - A flow that runs only as a command bench leaves the mode benches without its netlist.
      - serious
-     - Not built yet: the flow is to be a build step before signoff.
-     - Pending row logic_openroad_flow.
+     - The flow is a build step (make flow, before signoff in make test); the bench
+       flow_reports reads its reports, and the mode decks stop on a missing netlist or cell
+       file.
+     - flow_route_drc, flow_antenna, flow_electrical and the four slack rows.
    * - X5
      - The CM work was planned after drawing, which would redraw the core and the legs.
      - serious
@@ -599,13 +607,14 @@ that the README named when the row was written.
    * - Y1
      - A reset stepped through make-before-break may leave every tap open for about 1 ns.
      - minor
-     - Not run yet at transistor level.
-     - Pending row reset_mid_sequence.
+     - Run at transistor level (G9): no window with every tap open.
+     - reset_mid_gates, reset_mid_gain and reset_mid_cm.
    * - Y2
      - Slack rows that join the lock later would clash with project rows of the same names.
      - minor
      - The lock's copy replaces the project's rows, as it did for R2.
-     - Pending row logic_openroad_flow.
+     - The project's rows setup_slack_slow, hold_slack_slow, setup_slack_fast and
+       hold_slack_fast, until the lock takes them.
    * - Y3
      - The hold switch to a level near 0.5 V needs an NMOS gated by the leg's complement.
      - minor
