@@ -500,3 +500,13 @@ every tap is open, so the integrator's node sat at 10^24 V and the figure came o
 the reset, and is zero in the operating point. Its first version also compared gate levels
 with > and < in `let`, which ngspice reads as redirections ("ambiguous output redirect");
 gt and lt stand there now.
+
+The flow under a parallel make
+------------------------------
+
+The first CI run with the flow stopped at its floorplan ("No rule to make target
+2_1_floorplan.sdc"): make test ran the layout and the flow side by side with make -j2, and the
+OpenROAD flow's own make took the caller's job-server flags and ran its steps out of order.
+Run by hand, the same script had passed. Fix: flow/run.sh starts the flow's make without
+MAKEFLAGS, MFLAGS and MAKELEVEL, so it runs its steps one at a time (on two threads inside
+OpenROAD), and make -j2 layout flow was run once by hand before CI.
