@@ -486,9 +486,10 @@ every row as "met on the schematic": the kit's cells came into the decks from
 build/flow/lesta_ctrl_cells.spice and were not listed in the configuration, so signoff had no
 layout of theirs to extract. Fix: each cell that the flow placed on an output is listed in
 signoff/lesta.toml and signoff/lesta_crossings.toml with the kit's own .mag, SPICE and LEF. As
-a lone analog block each then failed Magic's well-tap and latch-up rules (nwell.4, LU.2, LU.3),
-since sky130_fd_sc_hd cells hold no taps; listed as row cells (row = true), they are judged
-between the kit's taps, as the flow places them, and pass.
+a lone analog block in a scratch configuration of kind analog, each then failed Magic's
+well-tap and latch-up rules (nwell.4, LU.2, LU.3), since sky130_fd_sc_hd cells hold no taps;
+listed as row cells (row = true) they are judged between the kit's taps, as the flow places
+them, and passed DRC, LVS and the LEF check there (2026-12-26).
 
 The reset bench's integrators
 -----------------------------
@@ -509,4 +510,18 @@ The first CI run with the flow stopped at its floorplan ("No rule to make target
 OpenROAD flow's own make took the caller's job-server flags and ran its steps out of order.
 Run by hand, the same script had passed. Fix: flow/run.sh starts the flow's make without
 MAKEFLAGS, MFLAGS and MAKELEVEL, so it runs its steps one at a time (on two threads inside
-OpenROAD), and make -j2 layout flow was run once by hand before CI.
+OpenROAD); make -j2 flow on a clone then ran to the end, with the same netlist, before CI
+ran again.
+
+A zero-width pulse left on a bridge
+-----------------------------------
+
+With the reset path at transistor level, the reset bench first found tap26 closed again one
+clock after reset was released at ss -40 C: the flop behind it took a 1 while the logic's
+next state for it was 0. A $display in the cut netlist (a scratch run) showed why: when reset
+fell, the logic's next state for tap26 swung 0, 1, 0 within one instant, because the kit's
+functional models give combinational gates no delay, and d_cosim left the bridge on that net
+at 1. Fix: every net from the logic into the transistor-level cells passes an inertial delay
+of 10 ps in the cut netlist (flow/export.py), which drops a zero-width pulse as a real gate's
+inertia would. The mode benches' netlist hands only flop outputs to its bridges, which have no
+such pulses.

@@ -15,6 +15,16 @@ Reads the flow's final netlist and writes into build/flow:
 
   Inputs are the nets ahead of the output cells (from d_cosim's bridges, or a deck's static
   level), outputs the switch gates, vdl the logic's supply.
+- lesta_ctrl_reset_cosim.v and lesta_ctrl_reset_logic.spice, for the reset bench: the cells
+  that act when reset falls in the middle of a change are cut out of the netlist and held at
+  transistor level. They are the output cells, the flops behind them, and the cells that
+  drive those flops' reset and set pins, so that the flops' own reset-to-output delays and the
+  reset's two branches are simulated. The cut netlist's ports are clk, rst_n, gain, from_cells
+  (the nets that the cells drive and the rest of the logic reads) and to_cells (the nets that
+  the logic drives into the cells). The .spice file holds the whole logic section of the deck:
+  the bridges, the d_cosim instance (program ctl_reset) and the subcircuit
+  lesta_ctrl_reset_cells, between the deck's nodes clk, rst_n, gain1, gain0, the six gates
+  and vdl.
 
 Both files are generated: each says so in its first line, and make flow writes them again.
 """
@@ -127,11 +137,197 @@ def drivers_spice(found, spice_lib):
     return "\n".join(lines) + "\n"
 
 
+# pins that drive their net; every other pin of a cell is a load
+OUTPUT_PINS = {"X", "Q", "Q_N", "Y", "HI", "LO"}
+# flops with an asynchronous reset or set
+FLOP = re.compile(r"^sky130_fd_sc_hd__df[rs]tp_\d+$")
+PORTS = {"clk", "rst_n", "gain[0]", "gain[1]"}
+
+
+def instances(netlist):
+    """Every cell of the netlist: cell, name, pins and the statement that places it."""
+    cells = []
+    for statement in netlist.split(";"):
+        match = INSTANCE.match(statement)
+        if match:
+            cell, name, body = match.groups()
+            pins = {pin: net.strip() for pin, net in PIN.findall(body)}
+            cells.append({"cell": cell, "name": name, "pins": pins, "statement": statement + ";"})
+    return cells
+
+
+def reset_path(cells, found):
+    """Names of the output cells, the flops behind them and the cells on their reset pins."""
+    driver = {net: c for c in cells for pin, net in c["pins"].items() if pin in OUTPUT_PINS}
+    cut = set()
+    for port, (statement, cell, name, net) in found.items():
+        cut.add(name)
+        flop = driver.get(net.strip())
+        if flop is None or not FLOP.match(flop["cell"]):
+            fail(f"{port}'s output cell is not fed by a flop with an asynchronous reset or set")
+        cut.add(flop["name"])
+        for pin in ("RESET_B", "SET_B"):
+            if pin in flop["pins"]:
+                buffer = driver.get(flop["pins"][pin])
+                if buffer is None or not BUFFER.match(buffer["cell"]):
+                    fail(f"{flop['name']}'s {pin} is not driven by a one-input buffer")
+                cut.add(buffer["name"])
+    return cut
+
+
+def boundary(cells, cut):
+    """The nets that cross the cut: into the cells (to_cells) and out of them (from_cells)."""
+    driven_inside = set()
+    read_inside = set()
+    read_outside = set()
+    for c in cells:
+        for pin, net in c["pins"].items():
+            if c["name"] in cut:
+                (driven_inside if pin in OUTPUT_PINS else read_inside).add(net)
+            elif pin not in OUTPUT_PINS:
+                read_outside.add(net)
+    to_cells = sorted(read_inside - driven_inside)
+    from_cells = sorted(net for net in driven_inside if net in read_outside)
+    if any(net in PORTS for net in from_cells):
+        fail("a cell of the reset path drives an input port")
+    return to_cells, from_cells
+
+
+def node(net):
+    """A SPICE node name for a Verilog net."""
+    return "n_" + re.sub(r"\W", "_", net.strip().lstrip("\\")).strip("_")
+
+
+def reset_cosim_netlist(netlist, cells, cut, to_cells, from_cells):
+    """The netlist without the reset path, its crossing nets as two vectors."""
+    text = netlist
+    for c in cells:
+        if c["name"] in cut:
+            if c["statement"] not in text:
+                fail(f"cannot remove {c['name']} from the netlist")
+            text = text.replace(c["statement"], "", 1)
+    if not HEADER.search(text):
+        fail("the final netlist has no module lesta_ctrl header")
+    text = HEADER.sub("module lesta_ctrl (clk, rst_n, gain, from_cells, to_cells);", text, count=1)
+    for declaration in (r"^\s*output \[1:0\] cc;\n", r"^\s*output \[3:0\] tap;\n"):
+        text, count = re.subn(declaration, "", text, count=1, flags=re.M)
+        if count != 1:
+            fail("the final netlist does not declare tap[3:0] and cc[1:0] as expected")
+    ports = (f" input [{len(from_cells) - 1}:0] from_cells;\n"
+             f" output [{len(to_cells) - 1}:0] to_cells;\n")
+    text = re.sub(r"^(\s*input \[1:0\] gain;\n)", lambda m: m.group(1) + ports, text, count=1, flags=re.M)
+    # Each net into the cells passes an inertial delay of one unit (1 ns), as the functional
+    # models' flops do. d_cosim lost output changes that Icarus made in the same instant as an
+    # input change or 10 ps after it (a flop's next state, which follows the flops' outputs
+    # read back through the bridges, through gates of no delay), and the delay also drops the
+    # zero-width pulses that such gates make.
+    assigns = [f" assign #1 to_cells[{i}] = {net} ;\n" for i, net in enumerate(to_cells)]
+    assigns += [f" assign {net} = from_cells[{i}] ;\n" for i, net in enumerate(from_cells)]
+    text = text.replace("endmodule", " // the reset path, at transistor level in the reset bench\n"
+                        + "".join(assigns) + "endmodule")
+    return ("// Generated by flow/export.py from the flow's final netlist; make flow writes it again.\n"
+            "// d_cosim needs a timescale, or the outputs never change in ngspice.\n"
+            "`timescale 1ns / 1ps\n\n" + text)
+
+
+def wire_caps(spef):
+    """Each net's wire capacitance in pF, from the routed block's SPEF (pin capacitance none)."""
+    text = Path(spef).read_text()
+    if "*C_UNIT 1 PF" not in text or '"PIN_CAP NONE"' not in text:
+        fail(f"{spef} is not in pF with its pins' capacitance left out")
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    caps = {}
+    for ref, cap in re.findall(r"^\*D_NET (\S+) (\S+)$", text, re.M):
+        caps[names.get(ref, ref).replace("\\", "")] = float(cap)
+    return caps
+
+
+def pin_caps(liberty, cells):
+    """Each input pin's capacitance in pF, {(cell, pin): pF}, for the given cells."""
+    text = Path(liberty).read_text()
+    caps = {}
+    for cell in sorted(set(cells)):
+        start = text.find(f'cell ("{cell}")')
+        if start < 0:
+            fail(f"{cell} is not in {liberty}")
+        end = text.find("\n    cell (", start + 1)
+        body = text[start:end if end > 0 else len(text)]
+        for pin, cap in re.findall(r'pin \("(\w+)"\) \{\s*capacitance : ([0-9.]+);', body):
+            caps[(cell, pin)] = float(cap)
+    return caps
+
+
+def reset_logic_spice(cells, cut, to_cells, from_cells, spice_lib, spef, liberty):
+    """The reset bench's logic section: bridges, d_cosim and the reset path's cells."""
+    path = [c for c in cells if c["name"] in cut]
+    blocks = kit_subckts(spice_lib, [c["cell"] for c in path])
+    gates = {net: gate for net, gate in GATES.items()}
+    names = {net: gates.get(net, node(net)) for c in path for net in c["pins"].values()}
+    supplies = {"VGND": "vss", "VNB": "vss", "VPWR": "vdl", "VPB": "vdl"}
+    ins = [names[net] for net in to_cells]
+    outs = [names[net] for net in from_cells]
+    d_in = ["d_clk", "d_rst_n", "d_gain1", "d_gain0"] + [f"d_{n}" for n in reversed(outs)]
+    d_out = [f"d_{n}" for n in reversed(ins)]
+    lines = [
+        "* Generated by flow/export.py from the flow's final netlist and the kit's SPICE of the",
+        "* sky130_fd_sc_hd cells; make flow writes it again.",
+        "* The reset bench's logic section. d_cosim runs the routed lesta_ctrl without its reset",
+        "* path (program ctl_reset, from lesta_ctrl_reset_cosim.v); the reset path's cells, at",
+        "* transistor level, take the nets that the logic drives into them and give back the",
+        "* nets that it reads, each through a bridge, and drive the switch gates from vdl.",
+        f"abridge_rin [clk rst_n gain1 gain0 {' '.join(reversed(outs))}] [{' '.join(d_in)}] reset_logic_in",
+        ".model reset_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}",
+        f"actl_reset [{' '.join(d_in)}] [{' '.join(d_out)}] ctl_reset",
+        '.model ctl_reset d_cosim simulation="ivlng" sim_args=["ctl_reset"]',
+        f"abridge_rout [{' '.join(d_out)}] [{' '.join(reversed(ins))}] reset_logic_out",
+        ".model reset_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
+        f"xreset_cells {' '.join(ins)} {' '.join(outs)} tap8 tap14 tap20 tap26 cca ccb vdl 0"
+        " lesta_ctrl_reset_cells",
+        "",
+        ".subckt lesta_ctrl_reset_cells " + " ".join(ins) + " " + " ".join(outs),
+        "+ tap8 tap14 tap20 tap26 cca ccb vdl vss",
+    ]
+    for c in path:
+        pins = blocks[c["cell"]].split("\n", 1)[0].split()[2:]
+        nodes = []
+        for pin in pins:
+            if pin in supplies:
+                nodes.append(supplies[pin])
+            elif pin in c["pins"]:
+                nodes.append(names[c["pins"][pin]])
+            else:
+                fail(f"{c['name']} leaves its pin {pin} open")
+        instance = "x" + re.sub(r"\W", "_", c["name"].lstrip("\\"))
+        lines.append(f"* {c['name']}")
+        lines.append(f"{instance} {' '.join(nodes)} {c['cell']}")
+    # the loads that the cut leaves out: each net's wire from the SPEF, and on the nets that
+    # the rest of the logic reads, the input pins of its cells there (typical Liberty)
+    wires = wire_caps(spef)
+    outside = [c for c in cells if c["name"] not in cut]
+    pins = pin_caps(liberty, [c["cell"] for c in outside])
+    lines.append("* wire capacitance (SPEF) and the input pins of the cells outside the cut, in pF")
+    for net in sorted(set(names)):
+        load = wires.get(net.strip().lstrip("\\"), 0.0)
+        if net in from_cells:
+            load += sum(pins.get((c["cell"], pin), 0.0) for c in outside
+                        for pin, other in c["pins"].items() if other == net and pin not in OUTPUT_PINS)
+        if load > 0:
+            lines.append(f"c{names[net]} {names[net]} vss {load * 1e3:.3f}f")
+    lines.append(".ends lesta_ctrl_reset_cells")
+    lines.append("")
+    lines.append("* the kit's cells, copied from its SPICE library")
+    for block in blocks.values():
+        lines.append(block.rstrip("\n"))
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("netlist", help="the flow's final netlist (6_final.v)")
     parser.add_argument("spice_lib", help="the kit's SPICE of sky130_fd_sc_hd")
     parser.add_argument("out", help="folder to write into")
+    parser.add_argument("spef", help="the routed block's SPEF (6_final.spef)")
+    parser.add_argument("liberty", help="the kit's typical Liberty of sky130_fd_sc_hd")
     args = parser.parse_args()
 
     netlist = Path(args.netlist).read_text()
@@ -141,6 +337,16 @@ def main():
     (out / "lesta_ctrl_cells.spice").write_text(drivers_spice(found, args.spice_lib))
     for port, (statement, cell, name, net) in found.items():
         print(f"{port:7s} {GATES[port]:6s} {cell} ({name}), input {net.strip()}")
+
+    cells = instances(netlist)
+    cut = reset_path(cells, found)
+    to_cells, from_cells = boundary(cells, cut)
+    (out / "lesta_ctrl_reset_cosim.v").write_text(reset_cosim_netlist(netlist, cells, cut, to_cells, from_cells))
+    (out / "lesta_ctrl_reset_logic.spice").write_text(
+        reset_logic_spice(cells, cut, to_cells, from_cells, args.spice_lib, args.spef, args.liberty))
+    print("reset path at transistor level: " + ", ".join(
+        f"{c['name']} ({c['cell'].replace('sky130_fd_sc_hd__', '')})" for c in cells if c["name"] in cut))
+    print(f"reset path: {len(to_cells)} nets from the logic, {len(from_cells)} back to it")
 
 
 if __name__ == "__main__":

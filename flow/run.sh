@@ -39,7 +39,8 @@ done
 cat "$work/lesta_ctrl_timing.rpt"
 
 # the netlist for d_cosim and the output cells at transistor level
-python3 "$root/flow/export.py" "$results/6_final.v" "$lib/spice/sky130_fd_sc_hd.spice" "$work" || {
+python3 "$root/flow/export.py" "$results/6_final.v" "$lib/spice/sky130_fd_sc_hd.spice" "$work" \
+    "$results/6_final.spef" "$lib/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" || {
   echo "flow/export.py failed"
   exit 1
 }

@@ -10,17 +10,21 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 # transistor level (flow/export.py), with the kit's cell models in Icarus. The deck sources
 # ctl.ready, so a failed compile ends the run where d_cosim would hang.
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-netlist=$root/build/flow/lesta_ctrl_cosim.v
-if [ "$bench" = cosim ]; then
-  rm -f ctl ctl.ready
-  if [ ! -f "$netlist" ]; then
-    echo "no build/flow/lesta_ctrl_cosim.v: run make flow before the mode benches" >&2
+# The reset bench takes the netlist without its reset path (cosim-reset, program ctl_reset).
+case "$bench" in
+  cosim)       netlist=lesta_ctrl_cosim.v;       program=ctl ;;
+  cosim-reset) netlist=lesta_ctrl_reset_cosim.v; program=ctl_reset ;;
+esac
+if [ "$bench" = cosim ] || [ "$bench" = cosim-reset ]; then
+  rm -f "$program" "$program.ready"
+  if [ ! -f "$root/build/flow/$netlist" ]; then
+    echo "no build/flow/$netlist: run make flow before the mode and reset benches" >&2
     exit 1
   fi
-  echo "compiling the routed lesta_ctrl for d_cosim"
-  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o ctl -s lesta_ctrl \
-    "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist" || exit 1
-  printf '*ng_script\necho "the routed lesta_ctrl compiled for d_cosim"\n' >ctl.ready
+  echo "compiling the routed lesta_ctrl ($netlist) for d_cosim"
+  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$program" -s lesta_ctrl \
+    "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$root/build/flow/$netlist" || exit 1
+  printf '*ng_script\necho "the routed lesta_ctrl compiled for d_cosim"\n' >"$program.ready"
   exit 0
 fi
 
@@ -40,7 +44,7 @@ case "$bench" in
          sources=("$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$final")
          defines=(-DFUNCTIONAL "-DUNIT_DELAY=#1") ;;
   reset) top=lesta_ctrl_reset_tb; figure=reset_unknowns; word=unknowns ;;
-  *) echo "usage: benches/logic/run.sh ctrl|gates|reset|cosim" >&2; exit 2 ;;
+  *) echo "usage: benches/logic/run.sh ctrl|gates|reset|cosim|cosim-reset" >&2; exit 2 ;;
 esac
 
 out=${SIGNOFF_DIR:-$root/build/logic}
