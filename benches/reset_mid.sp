@@ -25,8 +25,10 @@ rsn inn_source inn 10
 * and both legs closed, and the code goes back to 2 (20 dB) with it. Reset sets tap20 and
 * clears the rest at once: tap26 opens as tap20 closes, and the legs open. It is released
 * 5 ns after the edge at 3.5 us. The flops at transistor level make every clock edge cost
-* steps, so the run is kept to 9.1 us.
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* steps, so the run is kept to 9.1 us and the clock stops, low, after its edge at 3.8 us:
+* by then the logic has left reset and holds 20 dB, and nothing else in the bench reads it.
+vclock_run clock_run 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+bclk clk 0 v = v(clock_run) * u(3.83u - time)
 vrst rst_n 0 pwl(0 {vdd} 10n {vdd} 11n 0 505n 0 506n {vdd} 3.075u {vdd} 3.076u 0 3.505u 0 3.506u {vdd})
 vgain1 gain1 0 pwl(0 {vdd} 0.955u {vdd} 0.956u 0 2.955u 0 2.956u {vdd})
 vgain0 gain0 0 pwl(0 0 2.955u 0 2.956u {vdd} 3.075u {vdd} 3.076u 0)

@@ -596,8 +596,9 @@ cc[1]       ccb    sky130_fd_sc_hd__buf_2           output6, the port buffer
 
 flow/export.py copies those cells' subcircuits from the kit's SPICE into
 build/flow/lesta_ctrl_cells.spice and writes the final netlist without them for d_cosim, so
-in the mode and reset benches Icarus runs the routed netlist with the kit's cell models, its
-bridges feed the six cells' inputs, and the cells drive the gates from the logic's supply.
+in the mode benches Icarus runs the routed netlist with the kit's cell models, its bridges
+feed the six cells' inputs, and the cells drive the gates from the logic's supply (the reset
+bench cuts more out, below).
 The step decks set each cell's input to a static level. The configurations list the four
 kinds of cell with the kit's layouts, so they are extracted like the drawn blocks.
 
@@ -663,34 +664,32 @@ change of the circuit: the 1.5 dB that the 8 dB CMRR kept over its worst sample 
 as the margin to plan with.
 
 **A reset in the middle of a change (finding G9).** benches/reset_mid.sp steps the code to 0
-(8 dB) at 6 us and to 3 (26 dB) at 12 us, and pulls reset low at 12.075 us, when tap26 has
+(8 dB) at 1 us and to 3 (26 dB) at 3 us, and pulls reset low at 3.075 us, when tap26 has
 closed and tap8 opened but both legs are still in; the code returns to 2 with it, and reset is
 released on the clock 0.43 us later. Reset sets tap20 and clears every other output at once,
-so tap26 opens as tap20 closes and both legs open. The bench counts, between the simulator's
-own steps, the time with every tap open at once and the time that tap20 and tap26 are both
-closed (a gate above half the supply counts as closed), and reads the gates back before and
-1 us after the reset:
+so tap26 opens as tap20 closes and both legs open. How long the taps take to swap is set by
+the cells that reset runs through, so the bench holds all of them at transistor level: the six
+output cells, the six flops behind them (tap20's is a dfstp_1 with a set, the others dfrtp_1
+with a reset) and the two delay buffers, hold15 and hold16, that carry the synchronised reset
+to them, with the routed wires' capacitance from the flow's SPEF and the input pins of the
+cells left in d_cosim on the nets that those read (flow/export.py cuts them out of the
+netlist, and d_cosim runs the rest). The bench reads, on the simulator's own steps, the instant
+that tap26's gate falls through half the supply and the instant that tap20's rises through it,
+and reads the gates back before and 1 us after the reset:
 
-========== ======= ======== ========== ========== ========== ==========
-Corner     open,   overlap, gain from  CM from    output in  CM in the
-           ns      ns       2 us, dB   1 us, mV   first us,  first us,
-                                                  mV         mV
-========== ======= ======== ========== ========== ========== ==========
-ss_cold    0       0.122    0.088      0.43       4.7        7.8
-ss_hot     0       0.268    0.083      0.39       9.7        9.1
-ff_cold    0       0.085    0.147      0.11       2.7        16.0
-ff_hot     0       0.110    0.172      0.39       7.4        15.2
-========== ======= ======== ========== ========== ========== ==========
+(RESET TABLE)
 
-(CI run of 2026-12-26 07:57 UTC on 362f88b; the output's excursion is against the settled
-20 dB tone, the CM's against its settled value.)
-
-No window with every tap open is seen: at every corner tap26's gate falls through half the
-supply 0.085 to 0.27 ns after tap20's rises through it. That overlap is not designed in, since
-reset moves both flops in one event, and its size follows the cells that the flow chose (on
-tap26 a delay buffer, clkdlybuf4s15_1). From 1 us on the output common mode and from 2 us on
-the tone gain are within the mode rows' limits at every corner, so the logic is not changed.
-The rows reset_mid_gates, reset_mid_gain and reset_mid_cm hold these at the four corners.
+No window with every tap open is seen: at every corner tap26 lets go after tap20 closes, by
+(OVERLAP RANGE). The flops alone would favour a window: at light loads Liberty gives the set
+flop's SET_B to Q 0.65 to 0.85 ns against the reset flop's RESET_B to Q 0.36 to 0.51 ns at
+ss 1.60 V (-40 and 100 C), and 0.17 to 0.21 against 0.11 to 0.15 ns at ff 1.95 V. A first run
+with only the output cells at transistor level, the flops in d_cosim and switching together,
+gave overlaps of 0.085 to 0.27 ns (CI run of 2026-12-26 07:57 UTC); with the whole reset
+path they are the figures above. That overlap is not designed in, since reset moves both
+flops in one event, and its size follows the cells that the flow chose. Were it to open, the
+loop would be open for a fraction of a nanosecond, against the 8 ns of a 20 MHz crossover. From 1 us on the output common mode and from 2 us on the tone
+gain are within the mode rows' limits at every corner, so the logic is not changed. The rows
+reset_mid_gates, reset_mid_gain and reset_mid_cm hold these at the four corners.
 
 **The logic's planted fault.** tests/faults/tap_break_before_make.patch makes the logic
 close the new tap in the same clock as it opens the old one toward lower gain. The

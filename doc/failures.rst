@@ -500,7 +500,9 @@ every tap is open, so the integrator's node sat at 10^24 V and the figure came o
 -1.6e9 ns. Fix: the integrating current is gated on from 12.06 us, after the changes before
 the reset, and is zero in the operating point. Its first version also compared gate levels
 with > and < in `let`, which ngspice reads as redirections ("ambiguous output redirect");
-gt and lt stand there now.
+gt and lt stand there now. The integrators were then replaced by meas on the simulator's own
+steps: a step of the integrator across a gate's edge can hide a short window, and at ss -40 C
+both integrators once read exactly zero.
 
 The flow under a parallel make
 ------------------------------
@@ -513,15 +515,18 @@ MAKEFLAGS, MFLAGS and MAKELEVEL, so it runs its steps one at a time (on two thre
 OpenROAD); make -j2 flow on a clone then ran to the end, with the same netlist, before CI
 ran again.
 
-A zero-width pulse left on a bridge
------------------------------------
+Output changes lost by d_cosim
+------------------------------
 
 With the reset path at transistor level, the reset bench first found tap26 closed again one
-clock after reset was released at ss -40 C: the flop behind it took a 1 while the logic's
-next state for it was 0. A $display in the cut netlist (a scratch run) showed why: when reset
-fell, the logic's next state for tap26 swung 0, 1, 0 within one instant, because the kit's
-functional models give combinational gates no delay, and d_cosim left the bridge on that net
-at 1. Fix: every net from the logic into the transistor-level cells passes an inertial delay
-of 10 ps in the cut netlist (flow/export.py), which drops a zero-width pulse as a real gate's
-inertia would. The mode benches' netlist hands only flop outputs to its bridges, which have no
-such pulses.
+clock after reset was released at ss -40 C and ss 85 C: the flop behind it took a 1 while the
+logic's next state for it was 0. A $display in the cut netlist and a meas on the bridge's node
+(scratch runs) showed why: the next state fell to 0 in the same instant as the flop's output,
+read back through a bridge, changed, and d_cosim never passed that change to its bridge, which
+stayed at 1 (the kit's functional models give combinational gates no delay, so such a change
+comes in the instant of the input change; it also swung 0, 1, 0 there). A 10 ps inertial delay
+on the net lost the change too. Fix: every net from the logic into the transistor-level cells
+passes an inertial delay of one unit, 1 ns, in the cut netlist (flow/export.py), as the
+functional models' flops do; the gates then matched the sequence at all four corners. The mode
+benches' netlist hands only flop outputs to its bridges, which change 1 ns after the clock,
+and their gate check (mode_all_gates) finds no difference from the code table.

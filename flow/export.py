@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write what the mode and step benches take from the routed lesta_ctrl.
+"""Write what the mode, reset and step benches take from the routed lesta_ctrl.
 
 Reads the flow's final netlist and writes into build/flow:
 
@@ -24,9 +24,10 @@ Reads the flow's final netlist and writes into build/flow:
   the logic drives into the cells). The .spice file holds the whole logic section of the deck:
   the bridges, the d_cosim instance (program ctl_reset) and the subcircuit
   lesta_ctrl_reset_cells, between the deck's nodes clk, rst_n, gain1, gain0, the six gates
-  and vdl.
+  and vdl. The subcircuit also carries each net's wire capacitance from the routed block's
+  SPEF and, on the nets that the rest of the logic reads, the input pins of its cells there.
 
-Both files are generated: each says so in its first line, and make flow writes them again.
+Every file is generated: each says so in its first lines, and make flow writes them again.
 """
 
 import argparse

@@ -277,7 +277,7 @@ and figures.
 | circuits/ | one hand-written SPICE subcircuit a block: lesta_bias, lesta_stage1, lesta_stage2, lesta_cmfb, lesta_core, lesta_unit, lesta_fb, lesta_ccsw and the top lesta |
 | benches/ | one ngspice deck a bench (mode.sp, mode_all.sp and reset_mid.sp run the routed lesta_ctrl in d_cosim), gain_step.ngs, the code table that the step decks source to set the switch gates, first_us.ngs, the first microsecond's excursions that the mode and reset decks source, hd3_fft.py, the FFT that the hd3 benches run after each transient, flow_reports.py, which reads the flow's reports, and logic/, the SystemVerilog testbenches of lesta_ctrl with their runner |
 | rtl/ | lesta_ctrl.sv, the gain-step control logic (synthesisable SystemVerilog) |
-| flow/ | the stock OpenROAD flow's configuration for lesta_ctrl (config.mk) and its SDC (constraint.sdc), run.sh (`make flow`), report.tcl, the slack at one corner, and export.py, which writes the netlist for d_cosim and the output cells' SPICE |
+| flow/ | the stock OpenROAD flow's configuration for lesta_ctrl (config.mk) and its SDC (constraint.sdc), run.sh (`make flow`), report.tcl, the slack at one corner, and export.py, which writes the netlists for d_cosim and the SPICE of the output cells and of the reset path |
 | layout/ | Magic Tcl scripts that draw lesta_stage1, lesta_stage2, lesta_cmfb, lesta_bias, lesta_core, lesta_fb and lesta_ccsw, and draw.tcl, their few shared procedures |
 | model/ | the model's equations (lesta_model.py), its fits (fit.py), the ngspice runner (spice.py), the command bench (bench.py) and its decks in model/decks/ |
 | scripts/ | typical.sh (`make`), noise_split.py, render_layout.py, which writes the layout pictures, fb_array.py, the search that chose the order of lesta_fb's cells (its result is the table in layout/lesta_fb.tcl), and datasheet.py, which writes the datasheet |
@@ -294,9 +294,11 @@ sky130_fd_sc_hd cells that the flow placed on tap[3:0] and cc[1:0] (buf_12 on ta
 tap14, buf_2 on tap20, cca and ccb, and the delay buffer clkdlybuf4s15_1 on tap26), at
 transistor level from the kit's SPICE, on the logic's supply. flow/export.py writes them into
 build/flow/lesta_ctrl_cells.spice, and signoff/lesta.toml and signoff/lesta_crossings.toml list
-each with the kit's own layout, so it is extracted like the drawn blocks. In the mode and reset
+each with the kit's own layout, so it is extracted like the drawn blocks. In the mode
 benches d_cosim runs the flow's final netlist without those cells, and its bridges feed only
-their inputs; in the step decks a static level at each cell's input stands for the flop that
+their inputs; the reset bench also holds the flops behind them and the buffers that carry
+reset to those flops at transistor level, since their delays decide how the taps swap when
+reset falls in the middle of a change; in the step decks a static level at each cell's input stands for the flop that
 holds it. signoff/lesta_fb.toml and signoff/lesta_ccsw.toml judge each block alone and set its
 gates with DC sources at the rails: a CMOS output cell at rest holds its rail within its
 leakage, and the block's row is a DC or small-signal figure that a gate at its rail fixes.
