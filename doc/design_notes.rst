@@ -558,7 +558,7 @@ and the extracted SPEF, and the bench flow_reports prints its figures with the r
 
 =================================================== ============ ============
 Figure (bench flow_reports, CI run of 2026-12-26    slow         fast
-07:57 UTC on 362f88b)
+10:30 UTC on 0bd000f)
 =================================================== ============ ============
 worst setup slack, ns                               22.29        23.87
 worst hold slack, ns                                0.504        0.094
@@ -677,10 +677,23 @@ netlist, and d_cosim runs the rest). The bench reads, on the simulator's own ste
 that tap26's gate falls through half the supply and the instant that tap20's rises through it,
 and reads the gates back before and 1 us after the reset:
 
-(RESET TABLE)
+========== ========= ========== ========== ========== ========== ==========
+Corner     overlap,  gain from  CM from    output in  CM in the  every tap
+           ns        2 us, dB   1 us, mV   first us,  first us,  open, ns
+                                           mV         mV
+========== ========= ========== ========== ========== ========== ==========
+ss_cold    0.064     0.088      0.24       5.3        8.1        0
+ss_hot     0.283     0.083      0.16       10.2       10.5       0
+ff_cold    0.077     0.147      0.07       2.9        17.3       0
+ff_hot     0.131     0.172      0.34       7.6        15.7       0
+========== ========= ========== ========== ========== ========== ==========
+
+(CI run of 2026-12-26 10:30 UTC on 0bd000f; the overlap is the time that tap20 and tap26 are
+both closed; the output's excursion is against the settled 20 dB tone, the CM's against its
+settled value. The gates read back before and after the reset match at every corner.)
 
 No window with every tap open is seen: at every corner tap26 lets go after tap20 closes, by
-(OVERLAP RANGE). The flops alone would favour a window: at light loads Liberty gives the set
+0.064 to 0.283 ns. The flops alone would favour a window: at light loads Liberty gives the set
 flop's SET_B to Q 0.65 to 0.85 ns against the reset flop's RESET_B to Q 0.36 to 0.51 ns at
 ss 1.60 V (-40 and 100 C), and 0.17 to 0.21 against 0.11 to 0.15 ns at ff 1.95 V. A first run
 with only the output cells at transistor level, the flops in d_cosim and switching together,

@@ -495,9 +495,9 @@ signoff/lesta_crossings.toml.
      - An asynchronous reset during a sequence may leave every tap open for about 1 ns while
        the tap flops reset.
      - minor
-     - Measured at transistor level with the flow's cells (reset_mid.sp): no window with every
-       tap open at the four slow and fast corners; tap26 and tap20 overlap 0.085 to 0.27 ns.
-       The logic is unchanged.
+     - Measured with the logic's whole reset path at transistor level (reset_mid.sp): no window
+       with every tap open at the four slow and fast corners; tap26 and tap20 overlap 0.064 to
+       0.283 ns. The logic is unchanged.
      - reset_mid_gates, reset_mid_gain and reset_mid_cm.
    * - G10
      - The logic has no planted fault, and the datasheet omits the DC current into the mixer
@@ -607,7 +607,7 @@ that the README named when the row was written.
    * - Y1
      - A reset stepped through make-before-break may leave every tap open for about 1 ns.
      - minor
-     - Run at transistor level (G9): no window with every tap open.
+     - Run with the reset path at transistor level (G9): no window with every tap open.
      - reset_mid_gates, reset_mid_gain and reset_mid_cm.
    * - Y2
      - Slack rows that join the lock later would clash with project rows of the same names.

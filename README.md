@@ -49,7 +49,7 @@ changes the step make-before-break, one switch action a clock, and resets to 20 
 
 ## Results
 
-The tables give the figures of the CI run of 2026-12-26 07:57 UTC on a clean clone of 362f88b
+The tables give the figures of the CI run of 2026-12-26 10:30 UTC on a clean clone of 0bd000f
 (`.ci/run`, signoff 1.6c), as `signoff run signoff/lesta.toml` left them in
 build/signoff/lesta/spec. That run ends in SIGNOFF PASS for lesta, lesta_core, lesta_fb,
 lesta_ccsw and lesta_crossings. Every analog block is drawn, and every row runs on the extracted
@@ -96,7 +96,7 @@ the logic are these.
 | setup_slack_fast, hold_slack_fast (own rows) | ≥ 0 ns | 23.87, 0.094 | ff −40 C 1.95 V | met |
 | reset_mid_gates, gates before and after a reset in mid-change (own row) | 0 | 0 | ss and ff corners | met |
 | reset_mid_gain, gain error from 2 µs after that reset (own row) | ≤ 0.5 dB | 0.17 | ff_hot | met |
-| reset_mid_cm, output CM deviation from 1 µs after it (own row) | ≤ 20 mV | 0.43 | ss_cold | met |
+| reset_mid_cm, output CM deviation from 1 µs after it (own row) | ≤ 20 mV | 0.34 | ff_hot | met |
 
 The aims, printed as stretch rows that gate nothing: the output CM error of every
 startup_mismatch sample is at most 10.38 mV (aim 15, met); pm_cm is at least 58.9° at 8 and
@@ -176,10 +176,13 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
-which runs `make test`, took 1452 s (24 minutes) and 154 CPU minutes on eight cores in the run
-above; before the logic was hardened it took 1079 to 1212 s and 118 to 132 CPU minutes. Most of
+which runs `make test`, took 1580 s (26 minutes) and 162 CPU minutes on eight cores in the run
+above; before the logic was hardened it took 1079 to 1212 s and 118 to 132 CPU minutes, and
+with the logic's output cells alone at transistor level in the reset bench 1452 s and 154 CPU
+minutes (2026-12-26 07:57 UTC). Most of
 it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode and reset benches and
-the four-step HD3 transients. The flow takes about 80 s on two threads beside the layout, and
+the four-step HD3 transients; the reset bench clocks six flops at transistor level, about three
+minutes a corner. The flow takes about 80 s on two threads beside the layout, and
 once more inside the run of signoff/lesta.toml, where the logic's planted fault hardens the
 patched RTL. A first run with the blocks drawn took 1581 s and 168
 CPU minutes while other simulations shared the machine, with the start-up transient on 10 ns
@@ -314,4 +317,5 @@ doc/design_notes.rst) and is caught by the row pm_dm of signoff/lesta_core.toml;
 input-quad row linked to the wrong stage-1 trunk in the layout script, caught by LVS; and the
 logic's slip, toward lower gain the new tap closed in the same clock as the old one opens, which
 `make flow` hardens into the patched copy and the logic's self-checking bench catches (row
-logic_sequence, 451 failed checks); doc/design_notes.rst gives what the mode benches see of it.
+logic_sequence; 451 failed checks in a run on a patched copy); doc/design_notes.rst gives what
+the mode benches see of it.
