@@ -130,7 +130,12 @@ def drivers_spice(found, spice_lib):
         instance = "x" + re.sub(r"\W", "_", name)
         lines.append(f"* {name}: {port}, net {net.strip()} in the flow's netlist")
         lines.append(f"{instance} {' '.join(nodes[pin] for pin in pins)} {cell}")
-    lines.append(".ends lesta_ctrl_drivers")
+    return close_subckt(lines, "lesta_ctrl_drivers", blocks)
+
+
+def close_subckt(lines, name, blocks):
+    """End the subcircuit and append the kit's cells that it places; the file's text."""
+    lines.append(f".ends {name}")
     lines.append("")
     lines.append("* the kit's cells, copied from its SPICE library")
     for block in blocks.values():
@@ -314,12 +319,7 @@ def reset_logic_spice(cells, cut, to_cells, from_cells, spice_lib, spef, liberty
                         for pin, other in c["pins"].items() if other == net and pin not in OUTPUT_PINS)
         if load > 0:
             lines.append(f"c{names[net]} {names[net]} vss {load * 1e3:.3f}f")
-    lines.append(".ends lesta_ctrl_reset_cells")
-    lines.append("")
-    lines.append("* the kit's cells, copied from its SPICE library")
-    for block in blocks.values():
-        lines.append(block.rstrip("\n"))
-    return "\n".join(lines) + "\n"
+    return close_subckt(lines, "lesta_ctrl_reset_cells", blocks)
 
 
 def main():
