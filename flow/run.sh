@@ -22,12 +22,16 @@ if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG=
   exit 1
 fi
 
-# setup and hold slack, one corner at a time
+# setup and hold slack, one corner at a time, with the Liberty that flow/config.mk gives
+# that corner
 for corner in slow fast; do
-  case $corner in
-    slow) liberty=$lib/lib/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-    fast) liberty=$lib/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-  esac
+  variable=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
+  liberty=$(printf 'show:\n\t@echo $(%s)\n' "$variable" |
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -f "$root/flow/config.mk" -f - show)
+  if [ ! -f "$liberty" ]; then
+    echo "flow/config.mk gives no Liberty file for the $corner corner ($variable: '$liberty')"
+    exit 1
+  fi
   if ! FLOW_RESULTS="$results" LESTA_CORNER=$corner LESTA_LIBERTY="$liberty" \
       TIMING_REPORT="$work/lesta_ctrl_timing.rpt" \
       openroad -no_init -exit "$root/flow/report.tcl" >"$work/timing_$corner.log" 2>&1; then
@@ -38,7 +42,7 @@ for corner in slow fast; do
 done
 cat "$work/lesta_ctrl_timing.rpt"
 
-# the netlist for d_cosim and the output cells at transistor level
+# the netlists for d_cosim, and the SPICE of the output cells and of the reset path
 python3 "$root/flow/export.py" "$results/6_final.v" "$lib/spice/sky130_fd_sc_hd.spice" "$work" \
     "$results/6_final.spef" "$lib/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" || {
   echo "flow/export.py failed"

@@ -6,11 +6,12 @@ bench=${1:-}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 
 # Compile the flow's netlist for d_cosim in the current folder
-# The netlist is the routed lesta_ctrl without its output cells, which the decks hold at
-# transistor level (flow/export.py), with the kit's cell models in Icarus. The deck sources
-# ctl.ready, so a failed compile ends the run where d_cosim would hang.
+# The mode benches take the routed lesta_ctrl without its output cells, the reset bench
+# (cosim-reset, program ctl_reset) the one without its whole reset path; the decks hold
+# those cells at transistor level (flow/export.py). Icarus runs the rest with the kit's cell
+# models. The deck sources the program's .ready file, so a failed compile ends the run where
+# d_cosim would hang.
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-# The reset bench takes the netlist without its reset path (cosim-reset, program ctl_reset).
 case "$bench" in
   cosim)       netlist=lesta_ctrl_cosim.v;       program=ctl ;;
   cosim-reset) netlist=lesta_ctrl_reset_cosim.v; program=ctl_reset ;;
