@@ -549,7 +549,7 @@ ff -40 C 1.95 V, the kit's Liberty nearest outside the amplifier's 1.62 to 1.98 
 - every output required within half a clock of its edge, since the sequence keeps one clock
   between switch actions.
 
-The routed block holds 15 flops, since Yosys recodes the two-bit step counter one-hot in three:
+The routed block of the CI run below holds 15 flops, since Yosys recodes the two-bit step counter one-hot in three:
 11 dfrtp_1 and 4 dfstp_1, the ones that reset sets (tap20's, the upper bits of the code and
 its target, and the idle step's). It also holds 22 buffers of the flow's repairs (among them 12
 dlygate4sd3_1 of the hold repair, on short paths from the inputs and from flops) and three

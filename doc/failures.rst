@@ -504,6 +504,15 @@ gt and lt stand there now. The integrators were then replaced by meas on the sim
 steps: a step of the integrator across a gate's edge can hide a short window, and at ss -40 C
 both integrators once read exactly zero.
 
+Slack read in the wrong unit
+----------------------------
+
+The slack report's first version printed 0.0000 ns for every slack: OpenSTA's
+sta::worst_slack_cmd returns seconds, and four decimals of a slack of 22 ns in seconds are
+zero. Fix: flow/report.tcl converts it with sta::time_sta_ui, and the figures agree with the
+flow's own report (22.29 ns of setup slack at the slow corner in both, CI run of
+2026-12-26 10:30 UTC).
+
 The flow under a parallel make
 ------------------------------
 
