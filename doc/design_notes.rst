@@ -702,7 +702,10 @@ path they are the figures above. That overlap is not designed in, since reset mo
 flops in one event, and its size follows the cells that the flow chose. Were it to open, the
 loop would be open for a fraction of a nanosecond, against the 8 ns of a 20 MHz crossover. From 1 us on the output common mode and from 2 us on the tone
 gain are within the mode rows' limits at every corner, so the logic is not changed. The rows
-reset_mid_gates, reset_mid_gain and reset_mid_cm hold these at the four corners.
+reset_mid_gates, reset_mid_gain and reset_mid_cm hold these at ss -40 C and ff -40 C, the
+slow and the fast corner with the least overlap above; the other two ran in that CI run only,
+since each run clocks six flops at transistor level (about four minutes a corner there) and a
+later CI run on the same work took 1853 s, past the 30 minutes that CI keeps to.
 
 **The logic's planted fault.** tests/faults/tap_break_before_make.patch makes the logic
 close the new tap in the same clock as it opens the old one toward lower gain. The

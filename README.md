@@ -94,7 +94,7 @@ the logic are these.
 | flow_route_drc, flow_antenna, flow_electrical: the routed block's violations (own rows) | 0 | 0, 0, 0 | | met |
 | setup_slack_slow, hold_slack_slow at 20 MHz, 5% derate (own rows) | ≥ 0 ns | 22.29, 0.504 | ss 100 C 1.60 V | met |
 | setup_slack_fast, hold_slack_fast (own rows) | ≥ 0 ns | 23.87, 0.094 | ff −40 C 1.95 V | met |
-| reset_mid_gates, gates before and after a reset in mid-change (own row) | 0 | 0 | ss and ff corners | met |
+| reset_mid_gates, gates before and after a reset in mid-change (own row) | 0 | 0 | ss_cold, ff_cold | met |
 | reset_mid_gain, gain error from 2 µs after that reset (own row) | ≤ 0.5 dB | 0.17 | ff_hot | met |
 | reset_mid_cm, output CM deviation from 1 µs after it (own row) | ≤ 20 mV | 0.34 | ff_hot | met |
 
@@ -177,12 +177,17 @@ that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 While you design, run one bench at one corner, for example
 `signoff sim signoff/lesta.toml loop --corner tt` (add `--schematic` to skip the layout). `.ci/run`,
 which runs `make test`, took 1580 s (26 minutes) and 162 CPU minutes on eight cores in the run
-above; before the logic was hardened it took 1079 to 1212 s and 118 to 132 CPU minutes, and
-with the logic's output cells alone at transistor level in the reset bench 1452 s and 154 CPU
-minutes (2026-12-26 07:57 UTC). Most of
+above. The same work took 1853 s and 194 CPU minutes in a later run (2026-12-26 11:14 UTC on
+078df05), and with the reset bench cut to two corners 1796 s and 187 CPU minutes (11:45 UTC on
+f7102d5, the last CI run, all five configurations SIGNOFF PASS): over the 180 CPU minutes that
+CI keeps to, and within 4 s of its 30 minutes. The runs of one piece of work differ by a fifth
+on this machine, so CI has no margin left; shortening the reset bench and the mode benches is
+the next step. Before the logic was hardened CI took 1079 to 1212 s and 118 to 132 CPU
+minutes, and with the logic's output cells alone at transistor level in the reset bench 1452 s
+and 154 CPU minutes (2026-12-26 07:57 UTC). Most of
 it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode and reset benches and
-the four-step HD3 transients; the reset bench clocks six flops at transistor level, about three
-minutes a corner. The flow takes about 80 s on two threads beside the layout, and
+the four-step HD3 transients; the reset bench clocks six flops at transistor level, three to
+four minutes a corner. The flow takes about 80 s on two threads beside the layout, and
 once more inside the run of signoff/lesta.toml, where the logic's planted fault hardens the
 patched RTL. A first run with the blocks drawn took 1581 s and 168
 CPU minutes while other simulations shared the machine, with the start-up transient on 10 ns
