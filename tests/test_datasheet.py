@@ -69,3 +69,11 @@ def test_out_needs_a_folder(capsys):
     finally:
         sys.argv = sys_argv
     assert "--out needs a folder" in capsys.readouterr().out
+
+
+def test_run_before_the_steps():
+    print("case: a run with no gain-step rows, then one with them")
+    run = {"values": {"noise": [("tt", 8.7)], "pm_dm": [("tt", 70.0)]}}
+    assert datasheet.before_steps(run)
+    run["values"]["step8_gain"] = [("tt", 7.9)]
+    assert not datasheet.before_steps(run)

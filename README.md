@@ -59,6 +59,11 @@ with the corner where it falls, and CMRR is the worst of 30 mismatch samples at 
 The 20 dB column holds the specification's locked rows; the other steps' rows are in
 signoff/lesta.toml under stepN_ names, with the same limits.
 
+Every figure of the amplifier is taken with the mixer as a source of 10 Ω a side (noiseless in
+the noise rows), and the gain from its EMF. A higher source impedance adds to Ri. It lowers the
+gain from the EMF by about 20·log10(1 + Rs/1 kΩ) and raises the loop's feedback factor, which
+lowers pm_dm.
+
 | Row | Limit | 8 dB | 14 dB | 20 dB | 26 dB |
 |---|---|---|---|---|---|
 | gain at 100 kHz, dB | nominal ± 0.5 | 7.82 ff_hot | 13.84 ff_hot | 19.83 ff_hot | 25.78 ff_hot |
@@ -114,9 +119,9 @@ cells moved.
 The noise at 1 MHz at 20 dB is 8.69 nV/√Hz at tt, 7.55 at ss_cold, 9.92 at ss_hot, 7.25 at
 ff_cold and 9.53 at ff_hot, so the stretch row (10 nV/√Hz) is met at every locked corner, by
 0.08 at ss_hot. The OTA's open-loop HD3 at 400 mVpp, which gates nothing, is printed by `make`
-at tt. The committed [datasheet](doc/datasheet.rst) is still the first release's, from its
-sign-off run of 2026-12-25 16:00 UTC, at 20 dB with the least, typical and greatest figure of
-every row and the model beside the transistors. It is refreshed when it covers the steps
+at tt. The committed [datasheet](doc/datasheet.rst) is still the first release's circuit, before
+the gain steps' switches and legs, from its sign-off run of 2026-12-25 16:00 UTC, and its figures
+no longer hold; the tables above are the current ones. It is refreshed when it covers the steps
 (signoff/pending, datasheet_over_steps); `make test` writes the current run's into
 build/datasheet.
 
@@ -201,7 +206,7 @@ lesta, the top cell, has these ports.
 
 | Port | Use |
 |---|---|
-| inp, inn | mixer outputs, common mode 0.45 to 0.55 V |
+| inp, inn | mixer outputs, common mode 0.45 to 0.55 V, a source of 10 Ω a side in every figure (Results says what a higher one costs) |
 | outp, outn | to the channel filter, 2 pF a side and 20 kΩ across; at 8 dB each output also sources about 130 µA of DC into the mixer through the feedback path (input common mode 0.45 V) |
 | vocm | output common-mode reference, 0.9 V through 1 kΩ; it drives only a CMFB gate |
 | ibias | 10 µA sunk by the core's NMOS diode, from a current source at vdd |
@@ -230,8 +235,8 @@ so that the amplifier's supply current is the amplifier's alone) and has these p
 | Port | Use |
 |---|---|
 | clk | 20 MHz |
-| rst_n | asynchronous reset, active low; its release is synchronised by two flops; resets to 20 dB |
-| gain[1:0] | requested code; a code that arrives during a sequence is taken when the sequence ends |
+| rst_n | asynchronous reset, active low, to 20 dB; its release is synchronised by two flops. Hold rst_n low while vdd comes up. Until a reset the switches can hold any state, every tap open among them, which leaves the loop open |
+| gain[1:0] | requested code; a code that arrives during a sequence is taken when the sequence ends. gain[1:0] has no synchroniser, so it must change synchronously with clk, from a flop on clk |
 | tap[3:0] | tap26, tap20, tap14, tap8 from the top bit, registered |
 | cc[1:0] | ccb, cca from the top bit, registered |
 
