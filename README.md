@@ -184,12 +184,14 @@ While you design, run one bench at one corner, for example
 which runs `make test`, took 1580 s (26 minutes) and 162 CPU minutes on eight cores in the run
 above. The same work took 1853 s and 194 CPU minutes in a later run (2026-12-26 11:14 UTC on
 078df05), and with the reset bench cut to two corners 1796 s and 187 CPU minutes (11:45 UTC on
-f7102d5, the last CI run, all five configurations SIGNOFF PASS): over the 180 CPU minutes that
-CI keeps to, and within 4 s of its 30 minutes. The runs of one piece of work differ by a fifth
-on this machine, so CI has no margin left; shortening the reset bench and the mode benches is
-the next step. Before the logic was hardened CI took 1079 to 1212 s and 118 to 132 CPU
-minutes, and with the logic's output cells alone at transistor level in the reset bench 1452 s
-and 154 CPU minutes (2026-12-26 07:57 UTC). Most of
+f7102d5, all five configurations SIGNOFF PASS): over the 180 CPU minutes that CI keeps to, and
+within 4 s of its 30 minutes. The last CI run, 2026-12-26 19:33 UTC on 9f01de0 (the same
+circuits and benches), ended in SIGNOFF PASS for all five configurations with the tables' 20 dB
+gain, pm_dm, pm_cm and idd, but took 3392 s and 373 CPU minutes on the machine it ran on,
+about twice both bounds. Shortening the reset bench and the mode benches is the next step.
+Before the logic was hardened CI took 1079 to 1212 s and 118 to 132 CPU minutes, and with the
+logic's output cells alone at transistor level in the reset bench 1452 s and 154 CPU minutes
+(2026-12-26 07:57 UTC). Most of
 it goes to the mismatch samples (start-up and CMRR, 30 a corner), the mode and reset benches and
 the four-step HD3 transients; the reset bench clocks six flops at transistor level, three to
 four minutes a corner. The flow takes about 80 s on two threads beside the layout, and
