@@ -613,8 +613,9 @@ that the README named when the row was written.
      - Slack rows that join the lock later would clash with project rows of the same names.
      - minor
      - The lock's copy replaces the project's rows, as it did for R2.
-     - The project's rows setup_slack_slow, hold_slack_slow, setup_slack_fast and
-       hold_slack_fast, until the lock takes them.
+     - The lock's rows setup_slack_slow, hold_slack_slow, setup_slack_fast and
+       hold_slack_fast, with flow_route_drc, flow_antenna and flow_electrical; the project's
+       rows of those names are dropped.
    * - Y3
      - The hold switch to a level near 0.5 V needs an NMOS gated by the leg's complement.
      - minor

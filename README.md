@@ -96,9 +96,9 @@ the logic are these.
 | logic_sequence, failed checks of the logic's testbench (RTL, Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs from reset on (RTL, Icarus) | 0 | 0 | | met |
 | logic_gates_sequence, the same testbench on the flow's final netlist (own row) | 0 | 0 | | met |
-| flow_route_drc, flow_antenna, flow_electrical: the routed block's violations (own rows) | 0 | 0, 0, 0 | | met |
-| setup_slack_slow, hold_slack_slow at 20 MHz, 5% derate (own rows) | ≥ 0 ns | 22.29, 0.504 | ss 100 C 1.60 V | met |
-| setup_slack_fast, hold_slack_fast (own rows) | ≥ 0 ns | 23.87, 0.094 | ff −40 C 1.95 V | met |
+| flow_route_drc, flow_antenna, flow_electrical: the routed block's violations | 0 | 0, 0, 0 | | met |
+| setup_slack_slow, hold_slack_slow at 20 MHz, 5% derate | ≥ 0 ns | 22.29, 0.504 | ss 100 C 1.60 V | met |
+| setup_slack_fast, hold_slack_fast | ≥ 0 ns | 23.87, 0.094 | ff −40 C 1.95 V | met |
 | reset_mid_gates, gates before and after a reset in mid-change (own row) | 0 | 0 | ss_cold, ff_cold | met |
 | reset_mid_gain, gain error from 2 µs after that reset (own row) | ≤ 0.5 dB | 0.17 | ff_hot | met |
 | reset_mid_cm, output CM deviation from 1 µs after it (own row) | ≤ 20 mV | 0.34 | ff_hot | met |
