@@ -185,10 +185,11 @@ which runs `make test`, took 1580 s (26 minutes) and 162 CPU minutes on eight co
 above. The same work took 1853 s and 194 CPU minutes in a later run (2026-12-26 11:14 UTC on
 078df05), and with the reset bench cut to two corners 1796 s and 187 CPU minutes (11:45 UTC on
 f7102d5, all five configurations SIGNOFF PASS): over the 180 CPU minutes that CI keeps to, and
-within 4 s of its 30 minutes. The last CI run, 2026-12-26 19:33 UTC on 9f01de0 (the same
-circuits and benches), ended in SIGNOFF PASS for all five configurations with the tables' 20 dB
-gain, pm_dm, pm_cm and idd, but took 3392 s and 373 CPU minutes on the machine it ran on,
-about twice both bounds. Shortening the reset bench and the mode benches is the next step.
+within 4 s of its 30 minutes. The last CI run, 2026-12-26 20:40 UTC on 8247443 (the same
+circuits and benches, with the lock's flow and slack rows), ended in SIGNOFF PASS for all five
+configurations with the tables' 20 dB gain, pm_dm, pm_cm and idd and the flow's figures, but
+took 3193 s and 353 CPU minutes on the machine it ran on, about twice both bounds (the run
+before it, 19:33 UTC on 9f01de0, 3392 s and 373 CPU minutes). Shortening the reset bench and the mode benches is the next step.
 Before the logic was hardened CI took 1079 to 1212 s and 118 to 132 CPU minutes, and with the
 logic's output cells alone at transistor level in the reset bench 1452 s and 154 CPU minutes
 (2026-12-26 07:57 UTC). Most of
